@@ -1,0 +1,49 @@
+BUILD := build
+COSIM := $(BUILD)/cosim
+RTL := rtl/dac_ctrl.sv rtl/dac_ctrl_cosim.sv
+CONFIG := signoff/firth_ladder.toml
+PYTHON ?= python3
+
+.PHONY: setup cosim function test pytest signoff stimulus clean
+
+# SET-UP
+setup: cosim
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# CO-SIMULATION LIBRARY
+cosim: $(COSIM)/dac_ctrl_cosim.so
+
+# vlnggen takes its output name from a .v source only, so with .sv sources it
+# writes .so and _obj_dir. It also exits 0 when Verilator fails.
+# The port order check guards the bit order that benches/dac_ctrl_drive.inc
+# assumes, because d_cosim numbers the bits in the order Verilator declares.
+$(COSIM)/dac_ctrl_cosim.so: $(RTL)
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	cd $(COSIM) && ngspice vlnggen -- --top-module dac_ctrl_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
+	test "$$(sed -n 's/^VL_DATA([0-9]*,//p' $(COSIM)/_obj_dir/inputs.h)" = "din,12,0)"
+	test "$$(sed -n 's/^VL_DATA([0-9]*,//p' $(COSIM)/_obj_dir/outputs.h | tr '\n' ' ')" \
+	  = "dout_high,20,0) dout_low,20,0) "
+	mv $(COSIM)/.so $@
+
+# MAIN JOB: WHOLE CIRCUIT AT TYPICAL
+function: setup
+	signoff sim $(CONFIG) function --corner tt
+
+# TESTS AND SIGN-OFF
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+
+# GENERATED STIMULUS
+stimulus:
+	$(PYTHON) -m scripts.stimulus
+
+clean:
+	rm -rf $(BUILD)

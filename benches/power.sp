@@ -1,0 +1,55 @@
+firth-ladder supply, reference and bias power
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/firth_ladder.spice
+.include selects.inc
+.param vdd=1.8 vrefp=0.65 vrefn=0.15 ibias=10u
+
+* SUPPLY, REFERENCES, BIAS
+vsup vdd 0 {vdd}
+vpos refp_source 0 {vrefp}
+rpos refp_source vrefp 1
+vneg refn_source 0 {vrefn}
+rneg refn_source vrefn 1
+ibias 0 bias_source {ibias}
+vbias bias_source ibias 0
+
+* DAC, LOAD CAPACITANCE ONLY
+xdut
++ seg_a1 seg_a2 seg_a3 seg_a4 seg_a5 seg_a6 seg_a7 seg_a8 seg_a9 seg_a10 seg_a11 seg_a12 seg_a13 seg_a14 seg_a15
++ seg_b1 seg_b2 seg_b3 seg_b4 seg_b5 seg_b6 seg_b7 seg_b8 seg_b9 seg_b10 seg_b11 seg_b12 seg_b13 seg_b14 seg_b15
++ bit_a0 bit_a1 bit_a2 bit_a3 bit_a4 bit_a5
++ bit_b0 bit_b1 bit_b2 bit_b3 bit_b4 bit_b5
++ vrefp vrefn ibias out vdd 0 firth_ladder
+cload out 0 20p
+
+.control
+let vdd_level = @vsup[dc]
+compose codes values 0 512 1023 0 512 1023
+compose ranges values 0 0 0 1 1 1
+let watts = codes * 0
+
+* STATES
+* Each state starts from its own operating point, so the window from 2 us on is settled.
+let i = 0
+while i < length(codes)
+  let code = codes[i]
+  let low = ranges[i]
+  source benches/setcode.ngs
+  tran 10n 6u
+  let delivered = -v(vdd)*i(vsup) - v(refp_source)*i(vpos) - v(refn_source)*i(vneg) + v(ibias)*i(vbias)
+  meas tran state_watts avg delivered from=2u to=6u
+  let watts[i] = state_watts
+  let i = i + 1
+end
+
+let p_mw = vecmax(watts) * 1e3
+let p_code0_high_mw = watts[0] * 1e3
+let p_code512_high_mw = watts[1] * 1e3
+let p_code1023_high_mw = watts[2] * 1e3
+let p_code0_low_mw = watts[3] * 1e3
+let p_code512_low_mw = watts[4] * 1e3
+let p_code1023_low_mw = watts[5] * 1e3
+print p_code0_high_mw p_code512_high_mw p_code1023_high_mw p_code0_low_mw p_code512_low_mw p_code1023_low_mw
+print p_mw
+.endc
+.end

@@ -1,0 +1,65 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the
+plan, and the plan was fixed before design began. The last column says what covers the finding today. A finding
+whose part is not built yet is marked as waiting, and its part is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - A buffer aimed at 70 degrees of phase margin overshoots a 0.5 V range change by about 1.5 %, 3.6 to 7.6 LSB,
+       against 0.5 LSB allowed past the new level.
+     - high
+     - Non-dominant pole at least four times the loop crossover (about 76 degrees) at every corner and at the
+       0.3 V output.
+     - Covered now: range_glitch row of the function bench at all three corners; the stability bench prints the
+       overshoot of a 250 mV step at 0.3, 0.8 and 1.3 V.
+   * - R2
+     - A model that sums 42 fixed half weights cannot show the switch bow of up to 0.2 LSB at slow_cold, so
+       model_match fails in every sample and the model's INL reads low.
+     - high
+     - Block runs extract each half's conductance to vrefp and to vrefn, and the model solves the summing node as
+       sum(G V) / sum(G).
+     - Waiting for the model: model_match row at every corner, and a pytest case that feeds the node equation a known
+       bow. Both are listed in signoff/pending.
+   * - R3
+     - A planted unit of segment 8 drawn 5 % short moves INL by only 0.84 LSB, under the 1.0 LSB row, so the fault is
+       caught in only some seed sets.
+     - medium
+     - Plant a unit of segment 1 drawn 10 % short in the netlist that the block runs read (about 3 LSB at code 64).
+     - Waiting for the model: the fault entry with fails = "spec:inl_high", listed in signoff/pending.
+   * - R4
+     - The output stage sized for the 130 uA of the load alone cannot source the 162.5 uA that the pin needs at
+       1.3 V once the 40 kOhm feedback network is counted, with 0.32 V across it at 1.62 V.
+     - medium
+     - Output stage sized for 162.5 uA plus its sink at 1.3 V and 1.62 V; the 8 kOhm load is used in the loop budget.
+     - Covered now: function row at slow_cold (code 1023 in the walk), stability bench at the 1.3 V output, power row.
+   * - R5
+     - 10 Ohm in series with each reference bends the transfer by 0.2 LSB at codes 191 and 192, and 50 Ohm costs the
+       low range about 1 LSB of INL.
+     - medium
+     - The IP requires a reference source of at most 1 Ohm. Every bench feeds each reference through 1 Ohm, and the
+       array uses wide reference buses.
+     - Covered now: static, noise, power, settle and function benches feed each reference through 1 Ohm. Waiting: the
+       model bench and the datasheet's statement of the requirement.
+   * - R6
+     - With one configuration of kind models, the drawn array's DRC, LVS and layout fault would be judged nowhere.
+     - medium
+     - Once drawn, the array gets its layout key in the models configuration and a configuration of its own, of kind
+       analog, that runs DRC, LVS and extraction and carries the layout fault.
+     - Waiting for the drawn array: signoff/dac_array.toml and the layout fault, listed in signoff/pending.
+   * - R7
+     - About 76 ngspice runs fit 30 minutes on 8 cores, but on 2 cores they fit 120 minutes only if a run averages under
+       about 3 minutes.
+     - medium
+     - Run budgets: static at most 30 s, model at most 2 min, function at most 4 min, others at most 1 min.
+     - Covered now for the transistor benches: the CI log's timings, recorded in the README with the run. The model
+       bench waits for the model.

@@ -1,0 +1,63 @@
+"""Figures of one bench run, printed as 'name = number' for signoff. Run in the project's root as `python3 -m scripts.post BENCH`."""
+
+import os
+import pathlib
+import sys
+
+from . import measure, stimulus
+
+
+def _corner():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        return folder, float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError(f"the corner is not in the environment: {error}") from None
+
+
+def static():
+    folder, _, _ = _corner()
+    codes, ranges, volts = measure.read_table(folder / "static.txt", 3).T
+    figures = measure.static_figures(codes, ranges, volts)
+    return {"dnl_lsb": figures["dnl_lsb"], "dnl_code": figures["dnl_worst_code"], "span_ratio": figures["span_ratio"]}
+
+
+def settle():
+    folder, vrefp, vrefn = _corner()
+    time, (volts,) = measure.read_wave(folder / "settle.txt", 1)
+    tolerance = 0.5 * measure.lsb_high(vrefp, vrefn)
+    held = stimulus.steps(stimulus.SETTLE_WALK)
+    figures = {}
+    for (start, stop, code, _), name in zip(held[2:], ("rise", "fall")):
+        figures[f"t_{name}_us"] = measure.settle_time(time, volts, start, tolerance, end=stop) * 1e6
+    figures["t_settle_us"] = max(figures.values())
+    return figures
+
+
+def function():
+    folder, vrefp, vrefn = _corner()
+    time, (volts,) = measure.read_wave(folder / "function.txt", 1)
+    figures = measure.function_figures(time, volts, stimulus.steps(stimulus.FUNCTION_WALK), vrefp, vrefn, window=0.2e-6)
+    return {"error_lsb": figures["error_lsb"], "error_code": figures["error_worst_code"],
+            "error_low": figures["error_worst_low"], "glitch_lsb": figures["glitch_lsb"]}
+
+
+BENCHES = {"static": static, "settle": settle, "function": function}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m scripts.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

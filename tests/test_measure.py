@@ -1,0 +1,198 @@
+import math
+
+import numpy as np
+import pytest
+
+from scripts import measure
+
+VREFP, VREFN = 0.65, 0.15
+LSB = measure.lsb_high(VREFP, VREFN)
+
+
+def ladder_levels(bumps=None, low_gain=0.5):
+    """Codes, ranges and outputs of an ideal DAC, with bumps {code: extra LSB} added from that code up."""
+    codes = sorted({code for pair in measure.TRANSITIONS for code in pair} | {0, 1023})
+    rows = []
+    for code in codes:
+        extra = sum(value for start, value in (bumps or {}).items() if code >= start)
+        rows.append((code, 0, measure.ideal(code, 0, VREFP, VREFN) + extra * LSB))
+    for code in (0, 1023):
+        rows.append((code, 1, 2 * VREFN + low_gain * (measure.ideal(code, 0, VREFP, VREFN) - 2 * VREFN)))
+    return np.array(rows).T
+
+
+# STATIC
+
+def test_ideal_line_has_no_dnl_and_half_span():
+    figures = measure.static_figures(*ladder_levels())
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["span_ratio"] == pytest.approx(0.5, abs=1e-12)
+
+
+def test_dnl_of_one_wide_step():
+    # A step 0.3 LSB too wide at 512 also moves the endpoint LSB by 0.3/1023
+    figures = measure.static_figures(*ladder_levels({512: 0.3}))
+    lsb = (1023 + 0.3) / 1023
+    assert figures["dnl_lsb"] == pytest.approx((1.3 / lsb) - 1, rel=1e-6)
+    assert figures["dnl_worst_code"] == 512
+
+
+@pytest.mark.parametrize("first, second, worst", [((64, 0.2), (512, -0.4), 512), ((64, -0.4), (512, 0.2), 64)])
+def test_largest_dnl_is_picked_in_either_order(first, second, worst):
+    figures = measure.static_figures(*ladder_levels(dict([first, second])))
+    assert figures["dnl_worst_code"] == worst
+    assert figures["dnl_lsb"] == pytest.approx(0.4, abs=0.002)
+
+
+def test_span_ratio_follows_the_low_range():
+    assert measure.static_figures(*ladder_levels(low_gain=0.25))["span_ratio"] == pytest.approx(0.25, abs=1e-12)
+
+
+def test_missing_code_fails():
+    codes, ranges, volts = ladder_levels()
+    keep = codes != 511
+    with pytest.raises(measure.MeasureError, match="511"):
+        measure.static_figures(codes[keep], ranges[keep], volts[keep])
+
+
+def test_falling_high_range_fails():
+    codes, ranges, volts = ladder_levels()
+    with pytest.raises(measure.MeasureError, match="falls"):
+        measure.static_figures(codes, ranges, -volts)
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "static.txt"
+    path.write_text("  Constant values\n-----\nIndex   codes   ranges   vout\n-----\n"
+                    "0\t0.0e+00\t0.0e+00\t3.0e-01\n1\t1.0e+00\t0.0e+00\t3.01e-01\n")
+    assert measure.read_table(path, 3).tolist() == [[0, 0, 0.3], [1, 0, 0.301]]
+
+
+@pytest.mark.parametrize("text", ["", "0\t1.0\t2.0\n", "0\t1.0\tnan\t2.0\n", "0\t1.0\tx\t2.0\n"])
+def test_read_table_refuses_garbled_rows(tmp_path, text):
+    path = tmp_path / "static.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, 3)
+
+
+def test_read_table_refuses_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no data"):
+        measure.read_table(tmp_path / "absent.txt", 3)
+
+
+# SETTLING
+
+def exponential(tau, edge=1e-6, end=6e-6, start=0.3, stop=1.3):
+    time = np.linspace(0, end, 60001)
+    volts = np.where(time < edge, start, stop + (start - stop) * np.exp(-(time - edge) / tau))
+    return time, volts
+
+
+def test_settling_of_a_single_pole():
+    tau = 100e-9
+    time, volts = exponential(tau)
+    tolerance = 0.5 * LSB
+    expected = tau * math.log(1.0 / tolerance)
+    assert measure.settle_time(time, volts, 1e-6, tolerance) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_counts_from_the_given_edge():
+    time, volts = exponential(100e-9)
+    early = measure.settle_time(time, volts, 1e-6, 0.5 * LSB)
+    late = measure.settle_time(time, volts, 1.2e-6, 0.5 * LSB)
+    assert early - late == pytest.approx(0.2e-6, rel=1e-6)
+
+
+def test_settling_takes_the_last_exit_of_a_ring():
+    time = np.linspace(0, 4e-6, 40001)
+    volts = 1.0 + np.where(time > 1e-6, 0.01 * np.exp(-(time - 1e-6) / 300e-9) * np.cos(2 * np.pi * 2e6 * (time - 1e-6)), 0.0)
+    tolerance = 1e-3
+    settled = measure.settle_time(time, volts, 1e-6, tolerance)
+    after = time > 1e-6 + settled + 1e-9
+    assert np.all(np.abs(volts[after] - volts[-1]) <= tolerance)
+    # The first entry into the band comes near 0.125 us, the last exit after the peak at 0.5 us
+    assert 0.5e-6 < settled < 0.625e-6
+
+
+def test_settling_of_a_falling_step():
+    tau = 80e-9
+    time, volts = exponential(tau, start=1.3, stop=0.3)
+    assert measure.settle_time(time, volts, 1e-6, 0.5 * LSB) == pytest.approx(tau * math.log(1.0 / (0.5 * LSB)), rel=2e-3)
+
+
+def test_settling_window_outside_the_wave_fails():
+    time, volts = exponential(100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, volts, 7e-6, 0.5 * LSB)
+
+
+def test_read_wave_refuses_short_or_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n1e-9 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(path, 1)
+    path.write_text("0 1 2\n1e-9 1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(path, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(tmp_path / "absent.txt", 1)
+
+
+# WHOLE CIRCUIT
+
+def walk_wave(steps, error_at=None, glitch=0.0, glitch_at=None):
+    time = np.linspace(0, steps[-1][1], 200001)
+    volts = np.zeros_like(time)
+    for index, (start, stop, code, low) in enumerate(steps):
+        inside = (time >= start) & (time <= stop)
+        level = measure.ideal(code, low, VREFP, VREFN) + (error_at[1] * LSB if error_at and error_at[0] == index else 0.0)
+        volts[inside] = level
+        if index == glitch_at:
+            volts[inside & (time < start + 50e-9)] = level + glitch * LSB
+    return time, volts
+
+
+STEPS = [(0, 5e-6, 0, 0), (5e-6, 10e-6, 1023, 0), (10e-6, 15e-6, 1023, 1), (15e-6, 20e-6, 512, 1), (20e-6, 25e-6, 512, 0)]
+
+
+def test_function_error_of_one_code():
+    time, volts = walk_wave(STEPS, error_at=(3, -0.7))
+    figures = measure.function_figures(time, volts, STEPS, VREFP, VREFN, window=0.2e-6)
+    assert figures["error_lsb"] == pytest.approx(0.7, rel=1e-6)
+    assert (figures["error_worst_code"], figures["error_worst_low"]) == (512, 1)
+
+
+def test_function_picks_the_larger_error_in_either_order():
+    for first, second, code in ((1, 2, 1023), (2, 1, 1023)):
+        time, volts = walk_wave(STEPS, error_at=(first, 0.4))
+        volts = volts + np.where((time >= STEPS[second][0]) & (time <= STEPS[second][1]), 0.9 * LSB, 0.0)
+        figures = measure.function_figures(time, volts, STEPS, VREFP, VREFN, window=0.2e-6)
+        assert figures["error_lsb"] == pytest.approx(0.9, rel=1e-6)
+        assert figures["error_worst_low"] == (second == 2)
+
+
+def test_glitch_past_the_upper_level():
+    time, volts = walk_wave(STEPS, glitch=3.0, glitch_at=2)
+    figures = measure.function_figures(time, volts, STEPS, VREFP, VREFN, window=0.2e-6)
+    # The range change at step 2 falls from 1.299 V, so the spike reaches 3 LSB above the new level but stays below the old one
+    assert figures["glitch_lsb"] == pytest.approx(0.0, abs=1e-9)
+    time, volts = walk_wave(STEPS, glitch=-2.5, glitch_at=2)
+    assert measure.function_figures(time, volts, STEPS, VREFP, VREFN, window=0.2e-6)["glitch_lsb"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_glitch_is_not_counted_at_a_code_change():
+    time, volts = walk_wave(STEPS, glitch=-4.0, glitch_at=1)
+    assert measure.function_figures(time, volts, STEPS, VREFP, VREFN, window=0.2e-6)["glitch_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_glitch_past_the_higher_level_of_a_rising_change():
+    time, volts = walk_wave(STEPS, glitch=1.5, glitch_at=4)
+    assert measure.function_figures(time, volts, STEPS, VREFP, VREFN, window=0.2e-6)["glitch_lsb"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_function_wave_too_short_fails():
+    time, volts = walk_wave(STEPS)
+    keep = time < 20e-6
+    with pytest.raises(measure.MeasureError):
+        measure.function_figures(time[keep], volts[keep], STEPS, VREFP, VREFN, window=0.2e-6)

@@ -1,0 +1,74 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from scripts import post, stimulus
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def level(points, time):
+    times, levels = zip(*points)
+    return np.interp(time, times, levels)
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.WALKS))
+def test_committed_stimulus_is_current(name):
+    committed = (ROOT / "benches" / f"{name}_stimulus.inc").read_text()
+    assert committed == stimulus.include_text(stimulus.WALKS[name], name)
+
+
+@pytest.mark.parametrize("walk", list(stimulus.WALKS.values()))
+def test_each_edge_loads_its_code(walk):
+    signals = stimulus.inputs(walk)
+    for edge, (code, low) in zip(stimulus.edges(walk), walk):
+        assert level(signals["clk"], edge - 1e-9) == 0 and level(signals["clk"], edge + 2e-9) == 1
+        assert level(signals["rst_n"], edge) == 1
+        assert level(signals["low_range"], edge) == low
+        assert sum(int(level(signals[f"code{bit}"], edge)) << bit for bit in range(10)) == code
+
+
+def test_reset_is_held_through_the_supply_ramp():
+    signals = stimulus.inputs(stimulus.FUNCTION_WALK)
+    assert level(signals["rst_n"], stimulus.RAMP) == 0
+    assert stimulus.RAMP < stimulus.RELEASE < stimulus.FIRST_EDGE - stimulus.PERIOD / 2
+
+
+def test_function_walk_covers_the_boundaries_and_range_changes():
+    walk = stimulus.FUNCTION_WALK
+    high = {code for code, low in walk if low == 0}
+    assert {0, 1, 1023} | {64 * k - 1 for k in range(1, 16)} | {64 * k for k in range(1, 16)} <= high
+    changes = {(walk[i - 1], walk[i]) for i in range(1, len(walk)) if walk[i - 1][1] != walk[i][1]}
+    for code in (512, 1023):
+        assert ((code, 0), (code, 1)) in changes and ((code, 1), (code, 0)) in changes
+
+
+def test_steps_follow_the_edges():
+    steps = stimulus.steps(stimulus.SETTLE_WALK)
+    assert [step[2:] for step in steps] == [(0, 0)] + stimulus.SETTLE_WALK
+    assert steps[1][0] == stimulus.FIRST_EDGE and steps[-1][1] == stimulus.end_time(stimulus.SETTLE_WALK)
+
+
+def test_post_fails_without_its_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREFP", "0.65")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.15")
+    for bench in post.BENCHES:
+        assert post.main(["post", bench]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_post_fails_without_the_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VREFP", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "static"]) == 1
+    assert post.main(["post", "nobench"]) == 2
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.WALKS))
+def test_deck_runs_to_the_end_of_its_walk(name):
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    stop = next(line.split()[2] for line in deck.split("\n") if line.startswith(".tran"))
+    assert float(stop.rstrip("u")) * 1e-6 == pytest.approx(stimulus.end_time(stimulus.WALKS[name]))
+    assert f"{name}_stimulus.inc" in deck
