@@ -32,7 +32,7 @@ rload out 0 10k
 cload out 0 20p
 
 .save v(out)
-.tran 1n 230u 0 10n
+.tran 10n 230u 0 20n
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@ firth-ladder output noise at code 512
 
 * SUPPLY, REFERENCES, BIAS
 vsup vdd 0 {vdd}
-vpos refp_source 0 {vrefp}
+vpos refp_source 0 dc {vrefp} ac 1
 rpos refp_source vrefp 1
 vneg refn_source 0 {vrefn}
 rneg refn_source vrefn 1
@@ -30,11 +30,15 @@ source benches/setcode.ngs
 op
 print v(out)
 
-noise v(out) vpos dec 20 100 1meg
-meas noise vn_10k find onoise_spectrum at=10k
-meas noise vn_1k find onoise_spectrum at=1k
-let vn_10k_nv = vn_10k * 1e9
-let vn_1k_nv = vn_1k * 1e9
-print vn_10k_nv vn_1k_nv
+* Ten points a decade from 100 Hz put 1 kHz and 10 kHz on the grid, at indices 10 and 20.
+noise v(out) vpos dec 10 100 100k
+setplot noise1
+let grid_error = abs(frequency[10] - 1e3) + abs(frequency[20] - 1e4)
+if grid_error > 1e-3
+  echo "error: the noise grid misses 1 kHz or 10 kHz"
+end
+let vn_1k_nv = onoise_spectrum[10] * 1e9
+let vn_10k_nv = onoise_spectrum[20] * 1e9
+print vn_1k_nv vn_10k_nv
 .endc
 .end

@@ -32,7 +32,7 @@ rload out 0 10k
 cload out 0 20p
 
 .save v(out)
-.tran 1n 40u 0 2n
+.tran 5n 40u 0 5n
 
 .control
 set wr_singlescale
