@@ -32,7 +32,7 @@ rload out 0 10k
 cload out 0 20p
 
 .save v(out)
-.tran 5n 40u 0 5n
+.tran 5n 25u 0 5n
 
 .control
 set wr_singlescale

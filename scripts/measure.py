@@ -128,7 +128,7 @@ def function_figures(time, volts, steps, vrefp, vrefn, window):
     lsb = lsb_high(vrefp, vrefn)
     levels, errors, glitches = [], [], []
     for start, stop, code, low in steps:
-        if not time[0] <= start < stop - window <= time[-1] or stop > time[-1] + 1e-12:
+        if not time[0] <= start < stop - window <= time[-1] or stop > time[-1] + 1e-9:
             raise MeasureError(f"the step at {start:g} s reaches past the wave")
         level = settled_level(time, volts, stop - window, stop)
         levels.append(level)

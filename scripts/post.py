@@ -28,8 +28,9 @@ def settle():
     tolerance = 0.5 * measure.lsb_high(vrefp, vrefn)
     held = stimulus.steps(stimulus.SETTLE_WALK)
     figures = {}
+    # The final value is read 10 ns before the next edge, because the last point of a run may fall just short of its end
     for (start, stop, code, _), name in zip(held[2:], ("rise", "fall")):
-        figures[f"t_{name}_us"] = measure.settle_time(time, volts, start, tolerance, end=stop) * 1e6
+        figures[f"t_{name}_us"] = measure.settle_time(time, volts, start, tolerance, end=stop - 10e-9) * 1e6
     figures["t_settle_us"] = max(figures.values())
     return figures
 

@@ -6,37 +6,49 @@ Run as `python3 -m scripts.stimulus` to write benches/function_stimulus.inc and 
 import pathlib
 import sys
 
+import dataclasses
+
 PERIOD = 5e-6          # 200 kHz update clock
 EDGE = 1e-9            # rise and fall of every input
-RAMP = 10e-6           # supply ramp from 0 V
-RELEASE = 21e-6        # reset released between clock edges
-FIRST_EDGE = 25e-6     # first update after reset
 SOURCE_OHMS = "1k"
 
 HIGH, LOW = 0, 1
 
 # Every segment boundary from below, both ends of the high range, then range changes at 1023 and 512 both ways
 # and one where the level does not move (code 0)
-FUNCTION_WALK = ([(0, HIGH), (1, HIGH)] + [(code, HIGH) for k in range(1, 16) for code in (64 * k - 1, 64 * k)]
-                 + [(1023, HIGH), (1023, LOW), (1023, HIGH), (512, HIGH), (512, LOW), (512, HIGH),
-                    (0, HIGH), (0, LOW), (1, LOW)])
 
-SETTLE_WALK = [(0, HIGH), (1023, HIGH), (0, HIGH)]
+
+@dataclasses.dataclass(frozen=True)
+class Walk:
+    codes: tuple           # (code, low) loaded at each update edge
+    powered: float         # supply settled; reset is held from 0 s
+    release: float         # reset released between clock edges
+    first_edge: float      # first update after reset
+
+
+FUNCTION_WALK = Walk(
+    tuple([(0, HIGH), (1, HIGH)] + [(code, HIGH) for k in range(1, 16) for code in (64 * k - 1, 64 * k)]
+          + [(1023, HIGH), (1023, LOW), (1023, HIGH), (512, HIGH), (512, LOW), (512, HIGH),
+             (0, HIGH), (0, LOW), (1, LOW)]),
+    powered=10e-6, release=21e-6, first_edge=25e-6)
+
+# The settling bench has no supply ramp, so it needs no more than one period of reset
+SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=1e-6, release=6e-6, first_edge=10e-6)
 
 
 def edges(walk):
-    return [FIRST_EDGE + index * PERIOD for index in range(len(walk))]
+    return [walk.first_edge + index * PERIOD for index in range(len(walk.codes))]
 
 
 def end_time(walk):
-    return FIRST_EDGE + len(walk) * PERIOD
+    return walk.first_edge + len(walk.codes) * PERIOD
 
 
 def steps(walk):
     """(start, stop, code, low) of each held state, the reset state first."""
     times = edges(walk) + [end_time(walk)]
-    held = [(RAMP, RELEASE, 0, HIGH)]
-    return held + [(times[index], times[index + 1], code, low) for index, (code, low) in enumerate(walk)]
+    held = [(walk.powered, walk.release, 0, HIGH)]
+    return held + [(times[index], times[index + 1], code, low) for index, (code, low) in enumerate(walk.codes)]
 
 
 def _pwl(points):
@@ -64,9 +76,9 @@ def inputs(walk):
     for index in range(1, int(end_time(walk) / PERIOD) + 1):
         clock += [(index * PERIOD - PERIOD / 2, 0), (index * PERIOD, 1)]
     signals["clk"] = _levels(clock, 0)
-    signals["rst_n"] = _levels([(RELEASE, 1)], 0)
+    signals["rst_n"] = _levels([(walk.release, 1)], 0)
     # Inputs change half a period ahead of the edge that loads them
-    presented = [(edge - PERIOD / 2, state) for edge, state in zip(edges(walk), walk)]
+    presented = [(edge - PERIOD / 2, state) for edge, state in zip(edges(walk), walk.codes)]
     signals["low_range"] = _levels([(time, low) for time, (_, low) in presented], 0)
     for bit in range(10):
         signals[f"code{bit}"] = _levels([(time, (code >> bit) & 1) for time, (code, _) in presented], 0)

@@ -22,21 +22,29 @@ def test_committed_stimulus_is_current(name):
 @pytest.mark.parametrize("walk", list(stimulus.WALKS.values()))
 def test_each_edge_loads_its_code(walk):
     signals = stimulus.inputs(walk)
-    for edge, (code, low) in zip(stimulus.edges(walk), walk):
+    for edge, (code, low) in zip(stimulus.edges(walk), walk.codes):
         assert level(signals["clk"], edge - 1e-9) == 0 and level(signals["clk"], edge + 2e-9) == 1
         assert level(signals["rst_n"], edge) == 1
         assert level(signals["low_range"], edge) == low
         assert sum(int(level(signals[f"code{bit}"], edge)) << bit for bit in range(10)) == code
 
 
-def test_reset_is_held_through_the_supply_ramp():
-    signals = stimulus.inputs(stimulus.FUNCTION_WALK)
-    assert level(signals["rst_n"], stimulus.RAMP) == 0
-    assert stimulus.RAMP < stimulus.RELEASE < stimulus.FIRST_EDGE - stimulus.PERIOD / 2
+@pytest.mark.parametrize("walk", list(stimulus.WALKS.values()))
+def test_reset_is_held_until_the_supply_is_up(walk):
+    signals = stimulus.inputs(walk)
+    assert level(signals["rst_n"], walk.powered) == 0
+    assert walk.powered < walk.release < walk.first_edge - stimulus.PERIOD / 2
+    # Released clear of the clock's edges
+    assert all(abs(walk.release - stimulus.PERIOD * k / 2) > 0.5e-6 for k in range(2 * int(walk.first_edge / stimulus.PERIOD) + 1))
+
+
+def test_function_walk_waits_for_the_supply_ramp():
+    deck = (ROOT / "benches" / "function.sp").read_text()
+    assert "pwl(0 0 10u {vdd})" in deck and stimulus.FUNCTION_WALK.powered >= 10e-6
 
 
 def test_function_walk_covers_the_boundaries_and_range_changes():
-    walk = stimulus.FUNCTION_WALK
+    walk = stimulus.FUNCTION_WALK.codes
     high = {code for code, low in walk if low == 0}
     assert {0, 1, 1023} | {64 * k - 1 for k in range(1, 16)} | {64 * k for k in range(1, 16)} <= high
     changes = {(walk[i - 1], walk[i]) for i in range(1, len(walk)) if walk[i - 1][1] != walk[i][1]}
@@ -46,8 +54,8 @@ def test_function_walk_covers_the_boundaries_and_range_changes():
 
 def test_steps_follow_the_edges():
     steps = stimulus.steps(stimulus.SETTLE_WALK)
-    assert [step[2:] for step in steps] == [(0, 0)] + stimulus.SETTLE_WALK
-    assert steps[1][0] == stimulus.FIRST_EDGE and steps[-1][1] == stimulus.end_time(stimulus.SETTLE_WALK)
+    assert [step[2:] for step in steps] == [(0, 0)] + list(stimulus.SETTLE_WALK.codes)
+    assert steps[1][0] == stimulus.SETTLE_WALK.first_edge and steps[-1][1] == stimulus.end_time(stimulus.SETTLE_WALK)
 
 
 def test_post_fails_without_its_data(tmp_path, monkeypatch, capsys):
