@@ -63,3 +63,49 @@ whose part is not built yet is marked as waiting, and its part is listed in sign
      - Run budgets: static at most 30 s, model at most 2 min, function at most 4 min, others at most 1 min.
      - Covered now for the transistor benches: the CI log's timings, recorded in the README with the run. The model
        bench waits for the model.
+
+Changes to the plan
+-------------------
+
+The first cut departs from the plan in the places below. Each change was made because the planned circuit failed a
+simulated case, which doc/failures.md records. These changes have not yet had a review by reviewers outside the
+design, and that review stands as an open item in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - The PMOS half of a transmission gate passing 0.65 V with its gate at ground carries under 1 % of the NMOS
+       current even at fast_hot, so it adds leakage and charge and no conductance.
+     - low
+     - NMOS-only switches in sw_half: low-VT NMOS to vrefp, a standard NMOS 1.95 times narrower to vrefn.
+     - static bench (dnl, span_ratio) and function bench at all three corners.
+   * - C2
+     - A skewed inverter pair leaves both switches of a half conducting together at fast_hot (6 uS overlap).
+     - medium
+     - Cross-coupled NOR pair driving the two switch gates.
+     - range_glitch row of the function bench at all three corners; the overlap was measured by a hand run of one
+       switch toggling at slow_cold and fast_hot.
+   * - C3
+     - Always-on series switches of segment size (8 um) give -0.021 LSB of carry DNL at slow_cold, because the
+       ladder nodes sit between the references.
+     - low
+     - Always-on switches of 4 um (one segment finger).
+     - dnl row of the static bench at all three corners.
+   * - C4
+     - A 42-bit output vector reads back wrong above bit 30 in ngspice's Verilator shim.
+     - high
+     - The co-simulation wrapper has two 21-bit output vectors, and `make cosim` checks their order.
+     - function and settle benches at all three corners.
+   * - C5
+     - Every operating point of the whole circuit needs gmin stepping in the compatibility mode that signoff uses,
+       so the static bench takes about 2.5 minutes a run, not 30 s.
+     - low
+     - None yet. The bench's time limit is 8 minutes. CI still ends within its 30 minutes on 8 cores.
+     - the CI log's timings, recorded in the README.

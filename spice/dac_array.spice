@@ -115,23 +115,23 @@ xsw_term_b vss vrefp vrefn x_term_b vdd vss sw_half fingers=1
 * SERIES ELEMENTS
 xon_series0_a lad0 vdd on_series0_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
 xunit_series0_a on_series0_a lad1 vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series0_b lad0 vdd on_series0_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series0_b lad0 vdd on_series0_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series0_b on_series0_b lad1 vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series1_a lad1 vdd on_series1_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series1_a lad1 vdd on_series1_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series1_a on_series1_a lad2 vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series1_b lad1 vdd on_series1_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series1_b lad1 vdd on_series1_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series1_b on_series1_b lad2 vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series2_a lad2 vdd on_series2_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series2_a lad2 vdd on_series2_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series2_a on_series2_a lad3 vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series2_b lad2 vdd on_series2_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series2_b lad2 vdd on_series2_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series2_b on_series2_b lad3 vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series3_a lad3 vdd on_series3_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series3_a lad3 vdd on_series3_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series3_a on_series3_a lad4 vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series3_b lad3 vdd on_series3_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series3_b lad3 vdd on_series3_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series3_b on_series3_b lad4 vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series4_a lad4 vdd on_series4_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series4_a lad4 vdd on_series4_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series4_a on_series4_a sum vss sky130_fd_pr__res_high_po w=0.69 l=340
-xon_series4_b lad4 vdd on_series4_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder nodes sit mid-range, where this width matches the segment switch
+xon_series4_b lad4 vdd on_series4_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunit_series4_b on_series4_b sum vss sky130_fd_pr__res_high_po w=0.69 l=340
 
 * DUMMY RING

@@ -3,6 +3,27 @@
 Each note gives what failed while the first cut was built, its cause and the fix. Figures are from the schematic
 unless a note says otherwise.
 
+## Switch and array
+
+- **PMOS in the switches never conducts.** With 0.65 V to pass and its gate at ground, a pfet_01v8 carries under
+  1 % of the NMOS current even at fast_hot (278 MOhm um at slow_cold against 3.5 kOhm um for the low-VT NMOS). The
+  switches are NMOS only, so the planned transmission gates lost their PMOS halves.
+- **Equal switch widths need over 20 um at slow_cold.** The on-resistance difference between the vrefp and vrefn
+  paths is 2.6 kOhm um there. The vrefn switch is 1.95 times narrower than the vrefp switch, which keeps the
+  difference at or below 0.05 % of the unit at all three corners.
+- **A skewed inverter pair is not break-before-make at fast_hot.** It left 6 uS of overlap and 2.3 uA of
+  shoot-through, and skewing alone reached only 0.16 uS. The vrefp gate must fall below about vrefn plus a
+  threshold before the vrefn gate rises, which an inverter threshold cannot ensure. A cross-coupled NOR pair brings
+  the overlap down to leakage.
+- **A PMOS pull-up fed from sel stalled the gate near 0.96 V**, with its threshold raised by body bias, and the
+  vrefp switch acted as a source follower. That pull-up was dropped.
+- **Minimum-length PMOS leakage.** A pfet_01v8 at L = 0.15 um leaked about 50 nA a switch at fast_hot (2.4 uA in
+  all). L = 0.5 um brings the array to 21 nA.
+- **Channel charge into the switch node.** A fast gate turn-off put -0.80 mV on sum at fast_hot. Slower pull-downs
+  (0.42/0.5 um) bring it to -0.42 mV.
+- **A longer vrefn switch did not help.** At L = 0.3 um it gave no break-before-make margin and 1.66 mV more dip on
+  sum at fast_hot, so it was reverted.
+
 ## Op-amp
 
 - **Load cascode in triode.** The bias diode of the PMOS load cascode (LVT, W/L = 1/4) was too weak, so the cascode
@@ -26,6 +47,17 @@ unless a note says otherwise.
   single finger, which gave about 6 mV of offset sigma. Every device with m now carries mult equal to m, because the
   kit scales mismatch by mult.
 - **MIM plate limit.** One plate larger than 30 um breaks the kit's limit. The 6.1 pF capacitor is four plates.
+
+## Benches
+
+- **Every operating point of the whole circuit needs gmin stepping.** The op-amp does not converge from a zero
+  initial guess, and in ngspice's HSPICE compatibility mode (the mode that signoff sets for this PDK) every
+  operating point and every point of a DC sweep starts from scratch. A static run of 45 operating points takes
+  about 2.5 minutes against the 30 s budget. A nodeset on the op-amp's first-stage output makes the op-amp alone
+  converge directly, but the whole circuit still needs stepping at about half of the codes, so the static bench
+  keeps plain operating points and a longer time limit.
+- **The noise analysis aborted.** ngspice's .noise needs an AC value on its input source. vpos now carries ac 1.
+  ngspice's meas does not read noise plots, so the figures are read off the frequency grid, which the deck checks.
 
 ## Controller and co-simulation
 
