@@ -61,8 +61,9 @@ whose part is not built yet is marked as waiting, and its part is listed in sign
        about 3 minutes.
      - medium
      - Run budgets: static at most 30 s, model at most 2 min, function at most 4 min, others at most 1 min.
-     - Covered now for the transistor benches: the CI log's timings, recorded in the README with the run. The model
-       bench waits for the model.
+     - Covered now for the transistor benches: the CI log's timings, recorded in the README with the run. The
+       function bench keeps its budget (197 s at most), the static bench does not (230 s at most, C5 below). The
+       model bench waits for the model.
 
 Changes to the plan
 -------------------
