@@ -27,9 +27,9 @@ set numdgt=12
 let vdd_level = @vsup[dc]
 
 * CODES
-* Both codes of the 15 unary transitions and the six binary carries, then the endpoints of both ranges.
-compose codes values 0 1 1 2 3 4 7 8 15 16 31 32 63 64 127 128 191 192 255 256 319 320 383 384 447 448 511 512 575 576 639 640 703 704 767 768 831 832 895 896 959 960 1023 0 1023
-compose ranges values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
+* Both codes of the 15 unary transitions and the six binary carries, then the endpoints of the low range.
+compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 191 192 255 256 319 320 383 384 447 448 511 512 575 576 639 640 703 704 767 768 831 832 895 896 959 960 1023 0 1023
+compose ranges values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
 let vout = codes * 0
 
 let i = 0

@@ -69,7 +69,7 @@ Changes to the plan
 -------------------
 
 The first cut departs from the plan in the places below. Each change was made because the planned circuit failed a
-simulated case, which doc/failures.md records. These changes have not yet had a review by reviewers outside the
+simulated case, which doc/failures.md records with the figures of the hand runs on each block's schematic. These changes have not yet had a review by reviewers outside the
 design, and that review stands as an open item in signoff/pending.
 
 .. list-table::

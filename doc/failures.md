@@ -1,7 +1,8 @@
 # Design failures
 
-Each note gives what failed while the first cut was built, its cause and the fix. Figures are from the schematic
-unless a note says otherwise.
+Each note gives what failed while the first cut was built, its cause and the fix. The figures come from runs by
+hand of each block's schematic while it was designed (ngspice 45, the decks were not kept), at tt unless a note
+names another corner.
 
 ## Switch and array
 
