@@ -53,7 +53,7 @@ names another corner.
 
 - **Every operating point of the whole circuit needs gmin stepping.** The op-amp does not converge from a zero
   initial guess, and in ngspice's HSPICE compatibility mode (the mode that signoff sets for this PDK) every
-  operating point and every point of a DC sweep starts from scratch. A static run of 45 operating points takes
+  operating point and every point of a DC sweep starts from scratch. A static run of 44 operating points takes
   about 2.5 minutes against the 30 s budget. A nodeset on the op-amp's first-stage output makes the op-amp alone
   converge directly, but the whole circuit still needs stepping at about half of the codes, so the static bench
   keeps plain operating points and a longer time limit.
