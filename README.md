@@ -24,7 +24,7 @@ low range. With VREFN = 0.15 V and VREFP = 0.65 V that is 0.3 V to 1.299 V (LSB 
 ## RESULTS
 
 Every figure below is from the CI run of commit b0e413b (`bash .ci/run` on a fresh clone, 2026-12-20, 8 cores,
-about 16 minutes), simulated on the schematic: transistor-level SPICE of every block with estimated wire loads, the
+about 16 minutes), and the CI run of commit 14a3cfe gave the same figures. They are simulated on the schematic: transistor-level SPICE of every block with estimated wire loads, the
 controller in co-simulation where the bench runs it. Nothing is drawn or extracted yet, and the model does not exist
 yet. Rows with mismatch ran 10 fixed-seed samples at each corner.
 
