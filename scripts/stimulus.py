@@ -3,19 +3,15 @@
 Run as `python3 -m scripts.stimulus` to write benches/function_stimulus.inc and benches/settle_stimulus.inc.
 """
 
+import dataclasses
 import pathlib
 import sys
-
-import dataclasses
 
 PERIOD = 5e-6          # 200 kHz update clock
 EDGE = 1e-9            # rise and fall of every input
 SOURCE_OHMS = "1k"
 
 HIGH, LOW = 0, 1
-
-# Every segment boundary from below, both ends of the high range, then range changes at 1023 and 512 both ways
-# and one where the level does not move (code 0)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -26,6 +22,8 @@ class Walk:
     first_edge: float      # first update after reset
 
 
+# Every segment boundary from below, both ends of the high range, then range changes at 1023 and 512 both ways
+# and one where the level does not move (code 0)
 FUNCTION_WALK = Walk(
     tuple([(0, HIGH), (1, HIGH)] + [(code, HIGH) for k in range(1, 16) for code in (64 * k - 1, 64 * k)]
           + [(1023, HIGH), (1023, LOW), (1023, HIGH), (512, HIGH), (512, LOW), (512, HIGH),
