@@ -19,6 +19,6 @@ xpfbb gp gn tp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * SWITCHES
 * NMOS only. At 0.65 V a pfet_01v8 with its gate at ground passes under 1 % of the NMOS
 * current even at fast_hot, so it would add only leakage and charge.
-xvrefp x gp vrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={fingers} $ low VT for overdrive at 0.65 V, and 4 um per finger keeps the on-resistance difference near 0.05 % of R_U
-xvrefn x gn vrefn vss sky130_fd_pr__nfet_01v8 w=2.05 l=0.15 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 m={fingers} $ narrower than the vrefp switch by 1.95, which balances the two on-resistances between slow_cold and fast_hot
+xvrefp x gp vrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={fingers} mult={fingers} $ low VT for overdrive at 0.65 V, and 4 um per finger keeps the on-resistance difference near 0.05 % of R_U
+xvrefn x gn vrefn vss sky130_fd_pr__nfet_01v8 w=2.05 l=0.15 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 m={fingers} mult={fingers} $ narrower than the vrefp switch by 1.95, which balances the two on-resistances between slow_cold and fast_hot
 .ends
