@@ -1,7 +1,7 @@
 firth-ladder static linearity at the major transitions
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/firth_ladder.spice
-.include selects.inc
+.include static_stimulus.inc
 .param vdd=1.8 vrefp=0.65 vrefn=0.15 ibias=10u
 
 * SUPPLY, REFERENCES, BIAS
@@ -22,26 +22,16 @@ xdut
 rload out 0 10k
 cload out 0 20p
 
+* WALK
+* One transient holds each code in turn, so only its first point needs an operating point. Gear integration lets
+* the settled holds take long steps without the ringing that trapezoidal steps leave on the level.
+.save v(out)
+.options method=gear
+.tran 200n {static_end}
+
 .control
-set numdgt=12
-let vdd_level = @vsup[dc]
-
-* CODES
-* Both codes of the 15 unary transitions and the six binary carries, then the endpoints of the low range.
-compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 191 192 255 256 319 320 383 384 447 448 511 512 575 576 639 640 703 704 767 768 831 832 895 896 959 960 1023 0 1023
-compose ranges values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
-let vout = codes * 0
-
-let i = 0
-while i < length(codes)
-  let code = codes[i]
-  let low = ranges[i]
-  source benches/setcode.ngs
-  op
-  let vout[i] = v(out)
-  let i = i + 1
-end
-
-print codes ranges vout > static.txt
+set wr_singlescale
+run
+wrdata static.txt v(out)
 .endc
 .end

@@ -23,29 +23,6 @@ def lsb_high(vrefp, vrefn):
     return 2.0 * (vrefp - vrefn) / CODES
 
 
-def read_table(path, columns):
-    """Rows of an ngspice 'print ... > file' listing: index, then the given number of columns."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise MeasureError(f"no data: {error}") from None
-    rows = []
-    for line in text.split("\n"):
-        words = line.split()
-        if not words or not words[0].isdigit():
-            continue
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise MeasureError(f"{path}: unreadable row {line.strip()!r}") from None
-        if len(values) != columns or not np.all(np.isfinite(values)):
-            raise MeasureError(f"{path}: row {line.strip()!r} does not hold {columns} numbers")
-        rows.append(values)
-    if not rows:
-        raise MeasureError(f"{path}: no rows")
-    return np.array(rows)
-
-
 def read_wave(path, signals):
     """Time and signals from 'wrdata' with wr_singlescale: one time column, then one column a signal."""
     try:
@@ -61,8 +38,9 @@ def read_wave(path, signals):
 
 # STATIC
 
-def static_figures(codes, ranges, volts):
-    """Largest |DNL| at the 21 transitions of the high range in its endpoint LSB, and the span ratio."""
+def static_figures(codes, ranges, volts, vrefp, vrefn):
+    """Largest |DNL| at the 21 transitions of the high range in its endpoint LSB, the span ratio, the offset at code 0
+    against 2 vrefn (mV) and the gain error of the high range's span against the ideal one (%)."""
     levels = {}
     for code, low, volt in zip(codes, ranges, volts):
         key = (int(round(code)), int(round(low)))
@@ -79,7 +57,21 @@ def static_figures(codes, ranges, volts):
     dnl = {pair: (levels[(pair[1], 0)] - levels[(pair[0], 0)]) / lsb - 1 for pair in TRANSITIONS}
     worst = max(dnl, key=lambda pair: abs(dnl[pair]))
     span_low = levels[(CODES - 1, 1)] - levels[(0, 1)]
-    return {"dnl_lsb": abs(dnl[worst]), "dnl_worst_code": worst[1], "span_ratio": span_low / span_high}
+    ideal_span = ideal(CODES - 1, 0, vrefp, vrefn) - ideal(0, 0, vrefp, vrefn)
+    return {"dnl_lsb": abs(dnl[worst]), "dnl_worst_code": worst[1], "span_ratio": span_low / span_high,
+            "offset_mv": (levels[(0, 0)] - ideal(0, 0, vrefp, vrefn)) * 1e3,
+            "gain_error_pct": (span_high / ideal_span - 1) * 100}
+
+
+def held_levels(time, volts, steps, before):
+    """Rows of (code, low, level) for steps of (start, stop, code, low): the wave at the given time before each stop."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    rows = []
+    for start, stop, code, low in steps:
+        if not time[0] <= start < stop - before <= time[-1]:
+            raise MeasureError(f"the step at {start:g} s reaches past the wave")
+        rows.append((code, low, np.interp(stop - before, time, volts)))
+    return np.array(rows)
 
 
 # SETTLING

@@ -15,11 +15,19 @@ def _corner():
         raise measure.MeasureError(f"the corner is not in the environment: {error}") from None
 
 
+# Holds settle within about 1.5 us. The level is read 10 ns before each hold ends, because the last point of a run
+# may fall just short of its end.
+STATIC_MARGIN = 10e-9
+
+
 def static():
-    folder, _, _ = _corner()
-    codes, ranges, volts = measure.read_table(folder / "static.txt", 3).T
-    figures = measure.static_figures(codes, ranges, volts)
-    return {"dnl_lsb": figures["dnl_lsb"], "dnl_code": figures["dnl_worst_code"], "span_ratio": figures["span_ratio"]}
+    folder, vrefp, vrefn = _corner()
+    time, (volts,) = measure.read_wave(folder / "static.txt", 1)
+    held = stimulus.static_steps()
+    codes, ranges, levels = measure.held_levels(time, volts, held, before=STATIC_MARGIN).T
+    figures = measure.static_figures(codes, ranges, levels, vrefp, vrefn)
+    return {"dnl_lsb": figures["dnl_lsb"], "dnl_code": figures["dnl_worst_code"], "span_ratio": figures["span_ratio"],
+            "offset_mv": figures["offset_mv"], "gain_error_pct": figures["gain_error_pct"]}
 
 
 def settle():

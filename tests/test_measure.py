@@ -24,14 +24,14 @@ def ladder_levels(bumps=None, low_gain=0.5):
 # STATIC
 
 def test_ideal_line_has_no_dnl_and_half_span():
-    figures = measure.static_figures(*ladder_levels())
+    figures = measure.static_figures(*ladder_levels(), VREFP, VREFN)
     assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["span_ratio"] == pytest.approx(0.5, abs=1e-12)
 
 
 def test_dnl_of_one_wide_step():
     # A step 0.3 LSB too wide at 512 also moves the endpoint LSB by 0.3/1023
-    figures = measure.static_figures(*ladder_levels({512: 0.3}))
+    figures = measure.static_figures(*ladder_levels({512: 0.3}), VREFP, VREFN)
     lsb = (1023 + 0.3) / 1023
     assert figures["dnl_lsb"] == pytest.approx((1.3 / lsb) - 1, rel=1e-6)
     assert figures["dnl_worst_code"] == 512
@@ -39,46 +39,59 @@ def test_dnl_of_one_wide_step():
 
 @pytest.mark.parametrize("first, second, worst", [((64, 0.2), (512, -0.4), 512), ((64, -0.4), (512, 0.2), 64)])
 def test_largest_dnl_is_picked_in_either_order(first, second, worst):
-    figures = measure.static_figures(*ladder_levels(dict([first, second])))
+    figures = measure.static_figures(*ladder_levels(dict([first, second])), VREFP, VREFN)
     assert figures["dnl_worst_code"] == worst
     assert figures["dnl_lsb"] == pytest.approx(0.4, abs=0.002)
 
 
 def test_span_ratio_follows_the_low_range():
-    assert measure.static_figures(*ladder_levels(low_gain=0.25))["span_ratio"] == pytest.approx(0.25, abs=1e-12)
+    assert measure.static_figures(*ladder_levels(low_gain=0.25), VREFP, VREFN)["span_ratio"] == pytest.approx(0.25, abs=1e-12)
 
 
 def test_missing_code_fails():
     codes, ranges, volts = ladder_levels()
     keep = codes != 511
     with pytest.raises(measure.MeasureError, match="511"):
-        measure.static_figures(codes[keep], ranges[keep], volts[keep])
+        measure.static_figures(codes[keep], ranges[keep], volts[keep], VREFP, VREFN)
 
 
 def test_falling_high_range_fails():
     codes, ranges, volts = ladder_levels()
     with pytest.raises(measure.MeasureError, match="falls"):
-        measure.static_figures(codes, ranges, -volts)
+        measure.static_figures(codes, ranges, -volts, VREFP, VREFN)
 
 
-def test_read_table(tmp_path):
-    path = tmp_path / "static.txt"
-    path.write_text("  Constant values\n-----\nIndex   codes   ranges   vout\n-----\n"
-                    "0\t0.0e+00\t0.0e+00\t3.0e-01\n1\t1.0e+00\t0.0e+00\t3.01e-01\n")
-    assert measure.read_table(path, 3).tolist() == [[0, 0, 0.3], [1, 0, 0.301]]
+def test_offset_and_gain_error():
+    codes, ranges, volts = ladder_levels()
+    # 2 mV of offset and a high-range span 0.3 % long, from code 0 up
+    volts = 2e-3 + 2 * VREFN + (volts - 2 * VREFN) * 1.003
+    figures = measure.static_figures(codes, ranges, volts, VREFP, VREFN)
+    assert figures["offset_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(0.3, rel=1e-6)
+    figures = measure.static_figures(codes, ranges, 2 * VREFN - 3e-3 + (volts - 2 * VREFN - 2e-3) / 1.003 * 0.996,
+                                     VREFP, VREFN)
+    assert figures["offset_mv"] == pytest.approx(-3.0, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(-0.4, rel=1e-6)
 
 
-@pytest.mark.parametrize("text", ["", "0\t1.0\t2.0\n", "0\t1.0\tnan\t2.0\n", "0\t1.0\tx\t2.0\n"])
-def test_read_table_refuses_garbled_rows(tmp_path, text):
-    path = tmp_path / "static.txt"
-    path.write_text(text)
-    with pytest.raises(measure.MeasureError):
-        measure.read_table(path, 3)
+def test_held_levels_read_the_end_of_each_hold():
+    steps = [(0, 3e-6, 0, 0), (3e-6, 6e-6, 1023, 0), (6e-6, 9e-6, 1023, 1)]
+    time = np.linspace(0, 9e-6, 9001)
+    # Each hold settles from the level before with 200 ns, so its start reads wrong and its end right
+    targets = [0.3, 1.299, 0.7995]
+    volts = np.full_like(time, targets[0])
+    for (start, stop, _, _), before, after in zip(steps[1:], targets, targets[1:]):
+        inside = time >= start
+        volts[inside] = after + (before - after) * np.exp(-(time[inside] - start) / 200e-9)
+    rows = measure.held_levels(time, volts, steps, before=10e-9)
+    assert rows[:, :2].tolist() == [[0, 0], [1023, 0], [1023, 1]]
+    assert rows[:, 2] == pytest.approx(targets, abs=1e-6)
 
 
-def test_read_table_refuses_missing_file(tmp_path):
-    with pytest.raises(measure.MeasureError, match="no data"):
-        measure.read_table(tmp_path / "absent.txt", 3)
+def test_held_levels_refuse_a_short_wave():
+    time = np.linspace(0, 5e-6, 501)
+    with pytest.raises(measure.MeasureError, match="reaches past"):
+        measure.held_levels(time, np.ones_like(time), [(0, 3e-6, 0, 0), (3e-6, 6e-6, 1, 0)], before=10e-9)
 
 
 # SETTLING

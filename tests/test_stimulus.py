@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from scripts import post, stimulus
+from scripts import measure, post, stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -80,3 +80,42 @@ def test_deck_runs_to_the_end_of_its_walk(name):
     stop = next(line.split()[2] for line in deck.split("\n") if line.startswith(".tran"))
     assert float(stop.rstrip("u")) * 1e-6 == pytest.approx(stimulus.end_time(stimulus.WALKS[name]))
     assert f"{name}_stimulus.inc" in deck
+
+
+# STATIC WALK
+
+def test_committed_static_stimulus_is_current():
+    assert (ROOT / "benches" / "static_stimulus.inc").read_text() == stimulus.static_include_text()
+
+
+def test_selects_of_a_code():
+    levels = stimulus.selects(3 * 64 + 5, stimulus.HIGH)
+    assert [levels[f"seg_a{k}"] for k in range(1, 16)] == [1, 1, 1] + [0] * 12
+    assert [levels[f"bit_a{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert all(levels[name.replace("_a", "_b")] == levels[name] for name in levels if "_a" in name)
+    low = stimulus.selects(3 * 64 + 5, stimulus.LOW)
+    assert all(low[name] == 0 for name in low if "_b" in name)
+    assert all(low[name] == levels[name] for name in low if "_a" in name)
+    assert len(levels) == 42
+
+
+def test_each_hold_drives_its_code():
+    signals = stimulus.static_inputs()
+    for start, stop, code, low in stimulus.static_steps():
+        for middle in (start + 0.1e-6, stop - 1e-9):
+            assert {name: level(points, middle) for name, points in signals.items()} == stimulus.selects(code, low)
+
+
+def test_static_walk_covers_the_transitions_in_small_steps():
+    walk = stimulus.STATIC_WALK.codes
+    assert {(code, 0) for pair in measure.TRANSITIONS for code in pair} <= set(walk)
+    assert {(0, 1), (1023, 1), (1023, 0)} <= set(walk)
+    outputs = [measure.ideal(code, low, 0.65, 0.15) for code, low in walk]
+    assert max(abs(np.diff(outputs))) <= 0.5 + 1e-9
+
+
+def test_static_deck_runs_to_the_end_of_its_walk():
+    deck = (ROOT / "benches" / "static.sp").read_text()
+    assert ".tran 200n {static_end}" in deck and "static_stimulus.inc" in deck
+    steps = stimulus.static_steps()
+    assert steps[-1][1] == pytest.approx(len(stimulus.STATIC_WALK.codes) * stimulus.STATIC_WALK.hold)
