@@ -101,6 +101,15 @@ def settle_time(time, volts, edge, tolerance, end=None):
 
 # WHOLE CIRCUIT
 
+def excursion_above(time, volts, stop, level):
+    """Highest point of the wave up to stop, above the given level (negative where it stays below)."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    before = time <= stop
+    if np.count_nonzero(before) < 2:
+        raise MeasureError(f"fewer than two samples before {stop:g} s")
+    return float(np.max(volts[before]) - level)
+
+
 def settled_level(time, volts, start, stop):
     inside = (time >= start) & (time < stop)
     if np.count_nonzero(inside) < 2:

@@ -46,9 +46,12 @@ def settle():
 def function():
     folder, vrefp, vrefn = _corner()
     time, (volts,) = measure.read_wave(folder / "function.txt", 1)
-    figures = measure.function_figures(time, volts, stimulus.steps(stimulus.FUNCTION_WALK), vrefp, vrefn, window=0.2e-6)
+    held = stimulus.steps(stimulus.FUNCTION_WALK)
+    figures = measure.function_figures(time, volts, held, vrefp, vrefn, window=0.2e-6)
+    # The first step is the reset hold, and the supply ramps before it
+    powerup = measure.excursion_above(time, volts, held[0][1], figures["levels"][0])
     return {"error_lsb": figures["error_lsb"], "error_code": figures["error_worst_code"],
-            "error_low": figures["error_worst_low"], "glitch_lsb": figures["glitch_lsb"]}
+            "error_low": figures["error_worst_low"], "glitch_lsb": figures["glitch_lsb"], "powerup_mv": powerup * 1e3}
 
 
 BENCHES = {"static": static, "settle": settle, "function": function}

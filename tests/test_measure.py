@@ -209,3 +209,31 @@ def test_function_wave_too_short_fails():
     keep = time < 20e-6
     with pytest.raises(measure.MeasureError):
         measure.function_figures(time[keep], volts[keep], STEPS, VREFP, VREFN, window=0.2e-6)
+
+
+# POWER-UP
+
+def test_excursion_of_a_power_up_bump():
+    time = np.linspace(0, 20e-6, 20001)
+    volts = 0.3 + 0.17 * np.exp(-(((time - 6.7e-6) / 1e-6) ** 2))
+    assert measure.excursion_above(time, volts, 20e-6, 0.3) == pytest.approx(0.17, rel=1e-6)
+    # Only the wave up to stop counts
+    assert measure.excursion_above(time, volts, 3e-6, 0.3) == pytest.approx(0.17 * math.exp(-3.7 ** 2), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.12), (0.12, 0.05)])
+def test_excursion_takes_the_higher_bump_in_either_order(first, second):
+    time = np.linspace(0, 20e-6, 20001)
+    volts = 0.3 + first * np.exp(-(((time - 5e-6) / 0.5e-6) ** 2)) + second * np.exp(-(((time - 12e-6) / 0.5e-6) ** 2))
+    assert measure.excursion_above(time, volts, 20e-6, 0.3) == pytest.approx(0.12, rel=1e-6)
+
+
+def test_excursion_below_the_level_is_negative():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.excursion_above(time, np.full_like(time, 0.29), 10e-6, 0.3) == pytest.approx(-0.01, rel=1e-9)
+
+
+def test_excursion_before_the_wave_fails():
+    time = np.linspace(1e-6, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion_above(time, np.ones_like(time), 0.5e-6, 0.3)
