@@ -6,18 +6,18 @@ xnb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=
 xnb1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 10 uA for the PMOS diode
 xnb2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 10 uA for the load cascode gate
 xpb0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 10 uA diode, wide for low vdsat in the tail
-xpb1 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak diode, leaves about 0.25 V across xp3 and xp4
+xpb1 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak diode, leaves 0.17 to 0.24 V across xp3 and xp4
 xpb2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 10 uA
-xnb3 ncas ncas ncas_source vss sky130_fd_pr__nfet_01v8 w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak diode, fold nodes near 0.25 V
+xnb3 ncas ncas ncas_source vss sky130_fd_pr__nfet_01v8 w=1.2 l=1.4 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; weak diode, fold nodes 0.24 to 0.31 V
 xrb3 ncas_source vss vss sky130_fd_pr__res_high_po w=0.69 l=14 ; tracks the sink degeneration drop
 xpb3 nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 10 uA
 xnb4 nsink nsink nsink_source vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=2 mult=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; half of one sink
 xrb4 nsink_source vss vss sky130_fd_pr__res_high_po w=0.69 l=14 ; about 7 kOhm, 70 mV at 10 uA
 
 * INPUT PAIR AND TAIL
-xpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 20 uA, 0.23 V across it at 0.65 V in and slow_cold
-xp1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; vsg 0.74 V at slow_cold, gm/Id 13 at tt
-xp2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; matches xp1
+xpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 20 uA, 0.185 V across it at 0.65 V in and slow_cold
+xp1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; well at vdd, so body effect raises vsg most at 0.15 V in
+xp2 fold2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; matches xp1
 
 * FOLDED CASCODE
 * The sinks are degenerated and large because their 1/f noise otherwise
@@ -28,10 +28,10 @@ xrs1b sink1 vss vss sky130_fd_pr__res_high_po w=0.69 l=14 ; second unit of the p
 xn2 fold2 nsink sink2 vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=4 mult=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; matches xn1
 xrs2a sink2 vss vss sky130_fd_pr__res_high_po w=0.69 l=14 ; matches xrs1a
 xrs2b sink2 vss vss sky130_fd_pr__res_high_po w=0.69 l=14 ; matches xrs1b
-xn3 first ncas fold1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA branch
-xn4 mirror ncas fold2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xn3
-xp3 load1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=6 mult=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low vdsat, mirror pole above 10 MHz
-xp4 load2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=6 mult=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xp3
+xn3 first ncas fold1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 10 uA branch, wide to keep the fold pole far above crossover
+xn4 mirror ncas fold2 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; matches xn3
+xp3 load1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=6 mult=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; standard VT, so its vsg keeps xp6 saturated when hot
+xp4 load2 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=6 mult=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xp3
 xp5 first pcas load1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; long for gain at fast_hot, 0.3 V out
 xp6 mirror pcas load2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matches xp5
 
