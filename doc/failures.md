@@ -34,7 +34,25 @@ names another corner.
 - **Output device threshold spread.** The LVT output PMOS has a threshold from 0.23 V (fast_hot) to 0.67 V
   (slow_cold). At fast_hot the first-stage output rose and pushed the load cascodes into triode. The cascodes were
   lengthened, the branch current cut from 15 to 10 uA, and the output device set to L = 1 um with twelve fingers.
-  The diode-side cascode is still 20 mV into triode at fast_hot, which gives -0.3 mV of input offset there.
+  The diode-side cascode was still 20 mV into triode at fast_hot, which the standard-VT mirror below repaired.
+- **Diode-side load cascode in triode when hot (R13, R15).** At fs, 1.98 V and 85 C the LVT load mirror's vsg of
+  0.29 V left xp6 84 mV below its vdsat. That gave 1.2 mV of input offset, 71 dB of open-loop gain at 0.3 V out and
+  2.38 LSB of whole-circuit error at code 0. A standard-VT mirror (vsg 0.9 to 1.2 V) gives xp6 at least 550 mV of
+  margin. The figures come from stability bench runs at that corner and an operating-point deck of the op-amp at
+  the kit's corner files.
+- **Input pair 40 mV from triode at 0.15 V in, hot.** The LVT pair's vsg is only 0.33 V at fs_hot. With the pair's
+  well at vdd, body effect adds 0.24 V of vsg at 0.15 V in and only 0.04 V at 0.65 V in, where the tail needs its
+  headroom (0.185 V across the tail at 0.65 V in and slow_cold, against 0.227 V before).
+- **The body tie cost phase margin.** The pair's gm/Id rose from 13.2 to between 14.1 and 14.8 at tt and the
+  crossover by 12 %, so fast_hot fell to 75.7 degrees. A 5.7 kOhm nulling resistor recovered it but slowed
+  settling at slow_cold to 1.03 us, because res_high_po runs high there. Fold cascodes (xn3, xn4) widened to 12 um
+  give 78.5 degrees with the resistor unchanged.
+- **Wider fold cascodes raised the fold nodes by 60 mV**, which left xn4 70 mV of margin at slow_cold. The fold
+  bias diode at w = 1.2 um brings the fold nodes back to between 0.24 and 0.31 V.
+- **The standard-VT mirror adds a small offset.** Its gate node sits 0.36 to 0.51 V below the first-stage output,
+  and the NMOS cascodes' finite gain turns that into about +0.1 mV at the output. function_typical rose from 0.115
+  to 0.169 LSB with it. A series resistor in xn3's drain would remove a third of it but costs headroom cold, so it
+  was left out.
 - **Gain at fast_hot and 0.3 V out.** Open-loop gain read 75 dB because the input pair sits near triode at 0.15 V
   in. The pair was lengthened to 1.5 um, the sinks to 4 um, and the fold bias retuned. It now reads 80.7 dB.
 - **Sink flicker noise.** The NMOS current sinks of the fold gave 88 nV/rtHz at the input and 179 nV/rtHz at the
@@ -53,12 +71,35 @@ names another corner.
 
 - **Every operating point of the whole circuit needs gmin stepping.** The op-amp does not converge from a zero
   initial guess, and in ngspice's HSPICE compatibility mode (the mode that signoff sets for this PDK) every
-  operating point and every point of a DC sweep starts from scratch. A static run of 44 operating points takes
-  about 2.5 minutes against the 30 s budget. A nodeset on the op-amp's first-stage output makes the op-amp alone
-  converge directly, but the whole circuit still needs stepping at about half of the codes, so the static bench
-  keeps plain operating points and a longer time limit.
+  operating point and every point of a DC sweep starts from scratch. The first cut's static bench ran 44 operating
+  points in 169 s on average. A nodeset on the op-amp's first-stage output made the op-amp alone converge directly,
+  but the whole circuit still needed stepping at about half of the codes. The static bench is now one transient
+  walk that holds each code for 3 us, so only its first point is an operating point. At one seed at tt its 44
+  levels equal the operating points within 0.00002 LSB (the comparison is in the README).
+- **A 20 ns print step made the walk slow.** ngspice takes its largest internal step from the print step, so the
+  first walk took 6,600 points and 48 s at slow_cold. A 200 ns print step cuts the points to about 2,400.
+- **Long trapezoidal steps ring on a held level.** With 200 ns steps and the default integration, a held level
+  still wandered by up to 0.13 LSB within the last microsecond of its hold (slow_cold, no mismatch). Gear
+  integration damps it to under 0.003 LSB, at 35 s a run.
+- **A full-scale step into the low range had not settled.** The walk first went from code 1023 of the high range to
+  code 0 of the low range, a 1 V step, and that level still moved by 0.023 LSB in the last microsecond at slow_cold.
+  The walk now visits code 1023 of the low range first, so no step is larger than half the span.
 - **The noise analysis aborted.** ngspice's .noise needs an AC value on its input source. vpos now carries ac 1.
   ngspice's meas does not read noise plots, so the figures are read off the frequency grid, which the deck checks.
+
+## Power-up
+
+- **The output rises to 0.48 V while the supply ramps.** With reset held and the supply ramping over 10 us, the
+  output peaks at 0.481 V at 6.8 us (supply 1.22 V) at tt, schematic, in a run of the function bench's deck cut to
+  its first 25 us with the op-amp's inner nodes saved (after the op-amp's headroom repair; 0.469 V before it). Below about 1.2 V of supply the first stage does not work. Its fold
+  sinks take their bias from pbias through a PMOS mirror and the nsink diode, so they conduct last, the fold nodes
+  and the tail sit at the supply, and nothing pulls the first-stage output up with the supply. The output PMOS
+  then sees a gate drive that grows with the supply and drives the output up against its 100 uA sink, which is
+  biased from the ibias pin from the start. Near 1.2 V the fold sinks conduct and the loop pulls the output back.
+  For the rest of the ramp the output sits about 15 mV high, because the first stage must carry the Miller
+  capacitor's current as its output follows the supply (6.1 pF at 0.18 V/us is 1.1 uA, about 9 mV at the input).
+  It reaches 0.300 V within 0.5 us of the end of the ramp. The function bench prints the peak at every corner.
+  A fix, such as a pull-up on the first-stage output until the fold bias is up, waits for later work.
 
 ## Controller and co-simulation
 
