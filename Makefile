@@ -2,9 +2,11 @@ BUILD := build
 COSIM := $(BUILD)/cosim
 RTL := rtl/dac_ctrl.sv rtl/dac_ctrl_cosim.sv
 CONFIG := signoff/firth_ladder.toml
+ARRAY_CONFIG := signoff/dac_array.toml
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup cosim function test pytest signoff stimulus clean
+.PHONY: setup cosim gds function test pytest signoff stimulus clean
 
 # SET-UP
 setup: cosim
@@ -26,6 +28,12 @@ $(COSIM)/dac_ctrl_cosim.so: $(RTL)
 	  = "dout_high,20,0) dout_low,20,0) "
 	mv $(COSIM)/.so $@
 
+# ARRAY LAYOUT
+gds: $(BUILD)/gds/dac_array.gds
+
+$(BUILD)/gds/dac_array.gds: layout/dac_array.py
+	$(PYTHON_EXE) layout/dac_array.py $@
+
 # MAIN JOB: WHOLE CIRCUIT AT TYPICAL
 function: setup
 	signoff sim $(CONFIG) function --corner tt
@@ -36,7 +44,8 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
+	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
