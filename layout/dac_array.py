@@ -33,9 +33,9 @@ JOINS = {"selb": 9.7, "gn": 12.7, "gp": 15.85}
 
 # FLOORPLAN
 TRACK = {"up": 0.75, "down": 2.25, "hairpin": 3.75, "riser": 5.25}
-FOOT = 20.0                # bottom of the switch row
-ARRAY = 49.0               # foot of row 0
-PLATE = (0.0, 46.5)
+FOOT = 20.0                # bottom of the switch row, above the lower half of the reference plates
+ARRAY = FOOT + CELL_HEIGHT + 3.0
+PLATE = (0.0, FOOT + CELL_HEIGHT + 0.5)
 BUSES = ["lad0", "lad1", "lad2", "lad3", "lad4", "sum"]
 
 
