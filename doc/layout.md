@@ -79,6 +79,9 @@ under the vdd rail. The terminating halves have their select spine tied to the v
 - Dummies: both ends of every dummy on vss, through met2 lines along rows 0 and 5 and met3 tracks in the two
   end columns, which also carry vss down to the switch row's rail.
 
+The met3 tracks run over the bars, and lower rows carry more of them than upper ones, so the two halves of a
+pair do not see the same metal cover. Its effect on matching has not been estimated.
+
 ## Wire resistance
 
 Extraction is capacitance only, so these figures are hand estimates from the drawn layout. Sheet and contact
