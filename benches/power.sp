@@ -22,6 +22,9 @@ xdut
 + vrefp vrefn ibias out vdd 0 firth_ladder
 cload out 0 20p
 
+* KLU halves the run time on the extracted array, with the same figures.
+.options klu
+
 .control
 let vdd_level = @vsup[dc]
 compose codes values 0 512 1023 0 512 1023

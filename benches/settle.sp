@@ -34,6 +34,9 @@ cload out 0 20p
 .save v(out)
 .tran 5n 25u 0 5n
 
+* KLU halves the run time on the extracted array, with the same figures.
+.options klu
+
 .control
 set wr_singlescale
 run
