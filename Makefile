@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dac_array.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup cosim gds function test pytest signoff stimulus clean
+.PHONY: setup cosim gds picture function test pytest signoff stimulus clean
 
 # SET-UP
 setup: cosim
@@ -33,6 +33,9 @@ gds: $(BUILD)/gds/dac_array.gds
 
 $(BUILD)/gds/dac_array.gds: layout/dac_array.py
 	$(PYTHON_EXE) layout/dac_array.py $@
+
+picture: gds
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/gds/dac_array.gds doc/dac_array_layout.png
 
 # MAIN JOB: WHOLE CIRCUIT AT TYPICAL
 function: setup

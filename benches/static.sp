@@ -23,11 +23,11 @@ rload out 0 10k
 cload out 0 20p
 
 * WALK
-* One transient holds each code in turn, so only its first point needs an operating point. Gear integration lets
-* the settled holds take long steps without the ringing that trapezoidal steps leave on the level. KLU halves the
-* run time on the extracted array and gives the same levels within 1e-8 LSB.
+* One transient holds each code in turn, so only its first point needs an operating point. xmu below 0.5 damps
+* the ringing that long trapezoidal steps leave on a held level. KLU halves the run time on the extracted array
+* and gives the same levels within 1e-8 LSB.
 .save v(out)
-.options method=gear klu
+.options xmu=0.3 klu
 .tran 200n {static_end}
 
 .control

@@ -108,5 +108,80 @@ design, and that review stands as an open item in signoff/pending.
      - Every operating point of the whole circuit needs gmin stepping in the compatibility mode that signoff uses,
        so the static bench takes about 2.5 minutes a run, not 30 s.
      - low
-     - None yet. The bench's time limit is 8 minutes. CI still ends within its 30 minutes on 8 cores.
+     - Repaired by R8 below: the static bench is one transient walk.
      - the CI log's timings, recorded in the README.
+
+One more reviewer with no part in the design read C1 to C5 by hand calculation and found C1 to C4 sound. C5 was
+open until R8.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer would: its netlists, the CI run of commit 08a3bc2 on a fresh clone with an
+empty HOME, the function and settle waveforms at the three corners, and every bench once at eight crossed corners
+outside CI, on the schematic without mismatch. Each finding below was repaired or placed as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R8
+     - The static bench took 169 s a run over 30 runs, because each of its 44 operating points needed gmin
+       stepping. With the model bench's 44-code transistor run and the short-unit fault, CI would reach about
+       220 CPU-minutes.
+     - medium
+     - The static bench is one transient walk that holds each code for 3 us, from a generated stimulus
+       (benches/static_stimulus.inc) that the model bench can include in the same netlist as its block runs.
+       Trapezoidal steps damped by xmu = 0.3 keep the held levels still, and KLU halves the run time on the
+       extracted array.
+     - At one seed at tt, the walk's 44 levels equal plain operating points within 0.00002 LSB (samples 1 and 2,
+       schematic, README). Run times from the CI log, recorded in the README.
+   * - R9
+     - sw_half's switches are NMOS only, where the specification names transmission gates.
+     - low
+     - Kept, for the reason in C1. This departs from the specification's wording, and the README says so.
+     - dnl, span_ratio, span_ratio_array and function rows at every corner.
+   * - R10
+     - With reset held, the output rises to about 0.47 V during the 10 us supply ramp before it settles at 0.3 V.
+     - low
+     - Cause found and noted in doc/failures.md ("Power-up"): the output stage is biased before the first stage's
+       fold sinks, so nothing holds the first-stage output up with the supply below about 1.2 V. Reducing it waits
+       for later work and is listed in signoff/pending.
+     - Printed row powerup_excursion of the function bench at every corner.
+   * - R11
+     - The op-amp's random offset, sigma about 1.6 mV at its input, is held by no row.
+     - low
+     - The static bench prints the offset at code 0 against 2 VREFN and the gain error from its mismatch samples.
+       The datasheet, which is not written yet, must state them.
+     - Printed rows offset and gain_error, 10 samples at each locked corner.
+   * - R12
+     - sw_half wrote its fingers as m={fingers} without mult, so a switch drew the mismatch of one finger.
+     - low
+     - mult={fingers} beside m in sw_half. The drawn switch has separate fingers, which the extraction simulates
+       one by one.
+     - dnl and span_ratio on the extracted array; span_ratio_array of signoff/dac_array.toml.
+   * - R13
+     - The whole-circuit error read 0.673 LSB at fast_hot, from the load cascode about 20 mV in triode.
+     - medium
+     - Standard-VT load mirror, which gives the diode-side cascode at least 550 mV of margin (see R15).
+     - function row at every corner.
+   * - R14
+     - A seed draws mismatch in instance order, so the model bench's block runs and its 44-code transistor run must
+       come from one netlist.
+     - medium
+     - Nothing to build yet. The static walk is a generated include and a transient, which a command bench can run
+       in the same netlist as the block runs.
+     - Waiting for the model: the model_match row, listed in signoff/pending.
+   * - R15
+     - At fs, 1.98 V and 85 C the whole-circuit error reached 2.38 LSB at code 0, over the 2 LSB row, with 71 dB of
+       open-loop gain at 0.3 V out.
+     - medium
+     - Standard-VT load mirror, the input pair's well at vdd, wider fold cascodes and a stronger fold bias diode
+       (doc/failures.md, "Op-amp"). fs at 1.98 V and 85 C is a fourth corner, fs_hot, of signoff/firth_ladder.toml.
+     - function, settling, stability, noise and power rows at fs_hot in CI; open-loop gain at four corners in the
+       README.

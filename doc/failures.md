@@ -80,12 +80,33 @@ names another corner.
   first walk took 6,600 points and 48 s at slow_cold. A 200 ns print step cuts the points to about 2,400.
 - **Long trapezoidal steps ring on a held level.** With 200 ns steps and the default integration, a held level
   still wandered by up to 0.13 LSB within the last microsecond of its hold (slow_cold, no mismatch). Gear
-  integration damps it to under 0.003 LSB, at 35 s a run.
+  integration damped it to 0.003 LSB but took half as many iterations again. Trapezoidal steps with xmu = 0.3
+  damp it to under 0.0001 LSB with a quarter fewer iterations than Gear (hand runs of the static deck at
+  slow_cold on the extracted array, against a run with 50 ns steps).
 - **A full-scale step into the low range had not settled.** The walk first went from code 1023 of the high range to
   code 0 of the low range, a 1 V step, and that level still moved by 0.023 LSB in the last microsecond at slow_cold.
   The walk now visits code 1023 of the low range first, so no step is larger than half the span.
 - **The noise analysis aborted.** ngspice's .noise needs an AC value on its input source. vpos now carries ac 1.
   ngspice's meas does not read noise plots, so the figures are read off the frequency grid, which the deck checks.
+
+## Layout of the array
+
+These come from runs of signoff's DRC, LVS and extraction on build/gds/dac_array.gds while the script was written,
+and from hand runs of the power deck at tt.
+
+- **Mirrored ladder legs opened in LVS.** The met1 strap between a leg's two units was drawn only for legs in the
+  left half, so LVS found 61 resistors against 54. The strap is now drawn for either orientation.
+- **Bars of 85 um shorted x to sum.** With four bars a unit, the first bar sat under the hairpin track of lane 0
+  and the 0.4 um overhangs of two stubs touched. Stub ends now stop at their via enclosures, and a unit is ten bars
+  of 34 um.
+- **Fewer bars did not simulate faster.** The power deck's matrix load took 8.3 to 8.6 s a state with four bars a
+  unit against 6.1 to 6.4 s with ten, so ten stayed.
+- **The extraction made the whole-circuit benches two to four times slower.** Power took 80 s on the extraction,
+  53 s with its 7,567 wiring capacitors removed and 25 s on the schematic, in hand runs at tt. The split bars and
+  switch fingers give the rest. KLU in place of ngspice's default solver halves the time of every transient bench
+  on the extraction with the same figures (static at slow_cold 84 s to 41 s, function at tt 336 s to 183 s, in
+  runs of `signoff sim` and of the static deck by hand), so the transient benches use it. .noise does not work
+  with KLU, and the noise bench keeps the default solver.
 
 ## Power-up
 

@@ -125,4 +125,5 @@ high range and 0.018 LSB in the low range.
 | strap_unit fault | caught by LVS | drawn layout with tests/faults/strap_unit.patch |
 
 The extracted netlist holds 1140 bars, 598 transistors and 7567 wiring capacitors. Whole-circuit benches on it
-run about four times slower than on the schematic: the power deck at tt took 106 s against 25 s.
+ran about four times slower than on the schematic with ngspice's default solver (the power deck at tt took 106 s
+against 25 s). The transient benches use KLU, which halves that (power at tt 61 s).
