@@ -135,7 +135,7 @@ outside CI, on the schematic without mismatch. Each finding below was repaired o
        stepping. With the model bench's 44-code transistor run and the short-unit fault, CI would reach about
        220 CPU-minutes.
      - medium
-     - The static bench is one transient walk that holds each code for 3 us, from a generated stimulus
+     - The static bench is one transient walk that holds each code for 2 us, from a generated stimulus
        (benches/static_stimulus.inc) that the model bench can include in the same netlist as its block runs.
        Trapezoidal steps damped by xmu = 0.3 keep the held levels still, and KLU halves the run time on the
        extracted array.

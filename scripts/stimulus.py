@@ -116,7 +116,7 @@ class StaticWalk:
 STATIC_WALK = StaticWalk(
     tuple(sorted({(code, HIGH) for pair in TRANSITIONS for code in pair} | {(CODES - 1, HIGH)}))
     + ((CODES - 1, LOW), (0, LOW)),
-    hold=3e-6)
+    hold=2e-6)
 
 
 def selects(code, low):

@@ -74,7 +74,7 @@ names another corner.
   operating point and every point of a DC sweep starts from scratch. The first cut's static bench ran 44 operating
   points in 169 s on average. A nodeset on the op-amp's first-stage output made the op-amp alone converge directly,
   but the whole circuit still needed stepping at about half of the codes. The static bench is now one transient
-  walk that holds each code for 3 us, so only its first point is an operating point. At one seed at tt its 44
+  walk that holds each code for 2 us, so only its first point is an operating point. At one seed at tt its 44
   levels equal the operating points within 0.00002 LSB (the comparison is in the README).
 - **A 20 ns print step made the walk slow.** ngspice takes its largest internal step from the print step, so the
   first walk took 6,600 points and 48 s at slow_cold. A 200 ns print step cuts the points to about 2,400.
