@@ -158,7 +158,9 @@ outside CI, on the schematic without mismatch. Each finding below was repaired o
      - low
      - The static bench prints the offset at code 0 against 2 VREFN and the gain error from its mismatch samples.
        The datasheet, which is not written yet, must state them.
-     - Printed rows offset and gain_error, 10 samples at each locked corner.
+     - Printed rows offset and gain_error, 10 samples at each locked corner. In the CI run that the README names,
+       the offset reads -4.4 to 3.4 mV at the output in nine samples and -12.5 mV in sample 8, past the rows' own
+       bound of 10 mV (listed in signoff/pending).
    * - R12
      - sw_half wrote its fingers as m={fingers} without mult, so a switch drew the mismatch of one finger.
      - low

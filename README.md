@@ -23,54 +23,136 @@ low range. With VREFN = 0.15 V and VREFP = 0.65 V that is 0.3 V to 1.299 V (LSB 
 
 ## RESULTS
 
-Every figure below is from the CI run of commit b0e413b (`bash .ci/run` on a fresh clone, 2026-12-20, 8 cores,
-about 16 minutes), and the CI run of commit 14a3cfe gave the same figures. They are simulated on the schematic: transistor-level SPICE of every block with estimated wire loads, the
-controller in co-simulation where the bench runs it. Nothing is drawn or extracted yet, and the model does not exist
-yet. Rows with mismatch ran 10 fixed-seed samples at each corner.
+Every figure in this section is from the CI run of commit aa84358 (`bash .ci/run` on a fresh clone beside
+../shared, 2026-12-20, 8 cores, 504 s from start to end, about 53 CPU-minutes of simulation and checks), unless
+a paragraph names another run. The array is drawn: every whole-circuit bench simulates the Magic extraction of
+build/gds/dac_array.gds (capacitance only) with the op-amp's schematic, marked "extracted array" below. The
+stability bench runs the buffer alone, so its figures are schematic. signoff's own table calls these rows "on the
+schematic", because the op-amp is not drawn. Rows with mismatch ran 10 fixed-seed samples at each locked corner,
+and the other rows ran at the four corners tt, slow_cold, fast_hot and fs_hot (fs at 1.98 V and 85 C).
 
 | Row | Limit | Worst figure | Corner | From |
 |---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.206 LSB | fast_hot, sample 5 | schematic, mismatch |
-| span_ratio | 0.499 to 0.501 | 0.49962 (all: 0.49962 to 0.50027) | slow_cold, sample 7 | schematic, mismatch |
-| settling | at most 2 us | 0.993 us | slow_cold | schematic |
-| phase_margin | at least 55 deg | 77.1 deg (0.3 V out) | fast_hot | schematic |
-| noise | at most 150 nV/rtHz | 95.7 nV/rtHz | fast_hot | schematic |
-| power | at most 0.6 mW | 0.395 mW | tt | schematic |
-| function_typical | at most 1 LSB | 0.115 LSB | tt | schematic |
-| function | at most 2 LSB | 0.673 LSB (code 1023, high range) | fast_hot | schematic |
-| range_glitch | at most 0.5 LSB | 0.011 LSB | slow_cold | schematic |
+| dnl | at most 0.5 LSB | 0.192 LSB (all: 0.090 to 0.192) | slow_cold, sample 10 | extracted array, mismatch |
+| span_ratio | 0.499 to 0.501 | 0.49964 (all: 0.49964 to 0.50033) | slow_cold, sample 6 | extracted array, mismatch |
+| settling | at most 2 us | 0.979 us (all: 0.780 to 0.979) | slow_cold | extracted array |
+| phase_margin | at least 55 deg | 78.5 deg (all: 78.5 to 88.8) | fast_hot | schematic |
+| noise | at most 150 nV/rtHz | 92.5 nV/rtHz (all: 71.2 to 92.5) | fast_hot | extracted array |
+| power | at most 0.6 mW | 0.396 mW | tt | extracted array |
+| function_typical | at most 1 LSB | 0.167 LSB | tt | extracted array |
+| function | at most 2 LSB | 0.227 LSB (all: 0.123 to 0.227) | fast_hot | extracted array |
+| range_glitch | at most 0.5 LSB | 0.016 LSB | slow_cold | extracted array |
 | inl_high, inl_low, monotonic, model_match | see the specification | not measured | | model, not built yet |
 | logic_bench, logic_reset | 0 | not measured | | logic bench, not built yet |
 | flow_violations, setup_slack, hold_slack | 0 violations, slack at least 0 | not measured | | flow, not built yet |
 | inl_high_stretch, inl_low_stretch, sfdr_stretch | stretch | not measured | | model, not built yet |
 
-Power is specified at typical only. The same bench printed 0.349 mW at slow_cold and 0.445 mW at fast_hot in that
-run. The stability bench of that run also printed an open-loop gain of at least 80.7 dB (fast_hot, 0.3 V out) and
-no overshoot above 0.0001 mV on 250 mV steps at 0.3, 0.8 and 1.3 V at any corner.
+The planted Miller fault (a tenth of the capacitor) was caught: phase margin -7.2 to 1.3 deg at the four corners.
 
-The open items, with their reasons, are in signoff/pending, which CI prints.
+### Printed rows
+
+These rows gate nothing. Their bounds are our own, not the specification's.
+
+| Row | Own bound | Worst figure | Corner | From |
+|---|---|---|---|---|
+| offset, code 0 against 2 VREFN | -10 to 10 mV | -12.5 mV (all: -12.5 to 3.4, three outside) | every locked corner, sample 8 | extracted array, mismatch |
+| gain_error, high-range span | -0.5 to 0.5 % | -0.067 % (all: -0.067 to 0.047) | slow_cold, sample 1 | extracted array, mismatch |
+| powerup_excursion, above the reset level | at most 50 mV | 276 mV (all: 135 to 276) | fs_hot | extracted array |
+| power_corners | at most 0.6 mW | 0.445 mW (all: 0.349 to 0.445) | fast_hot | extracted array |
+
+- The offset comes from the op-amp's input pair. Sample 8 draws 4.9 mV of threshold difference between xp1 and xp2,
+  which gives -6.3 mV at the input (an operating point of that sample's deck at tt, run by hand). Nine of the ten
+  samples lie between -4.4 and 3.4 mV at the output. Thirty seeds of the op-amp alone, run by hand at tt, gave an
+  input sigma of 1.42 mV, so sample 8 sits about 4 sigma out.
+- The output rises above its reset level while the supply ramps, with reset held (doc/failures.md, "Power-up").
+  A fix waits for later work, and signoff/pending lists it.
+
+### Open-loop gain and margins
+
+From the stability bench of the same run, worst output level first (schematic):
+
+| Corner | Open-loop gain at 0.3 V out | Phase margin, worst level |
+|---|---|---|
+| tt | 96.5 dB | 83.4 deg |
+| slow_cold | 97.5 dB | 88.8 deg |
+| fast_hot | 91.7 dB | 78.5 deg |
+| fs_hot | 87.1 dB | 81.9 deg |
+
+The first cut read 71 dB at fs_hot and 0.3 V out, with 2.38 LSB of whole-circuit error there. doc/failures.md
+("Op-amp") gives the repair.
+
+### Array configuration
+
+signoff/dac_array.toml ended in SIGNOFF PASS in the same run:
+
+| Check | Result |
+|---|---|
+| drc (KLayout deck and Magic full rules) | no violation |
+| lvs (netgen) | 652 devices and 47 ports match |
+| pex | 6934 fF of wiring, area 153,963 um2 |
+| span_ratio_array, 10 samples at tt, slow_cold and fast_hot | 0.49965 to 0.50034 (limit 0.499 to 0.501), extracted array, mismatch |
+| planted fault strap_unit | caught by lvs |
+
+The array bench loads the summing node with the buffer (46 kit devices, schematic), which signoff notes as devices
+in no layout. doc/layout.md describes the drawing and gives the hand estimates of wire resistance.
+
+### Run times
+
+Wall time of each run in that CI run, one ngspice thread each, eight at a time:
+
+| Bench | Runs | Mean | Longest |
+|---|---|---|---|
+| static | 30 | 37 s | 43 s (slow_cold at most 39 s) |
+| function | 4 | 195 s | 207 s |
+| settle | 4 | 72 s | 76 s |
+| power | 4 | 61 s | 66 s |
+| noise | 4 | 10 s | 12 s |
+| stability | 4 and 4 under the fault | 6 s | 7 s |
+| array | 30 | 20 s | 25 s |
+
+The static bench is one transient walk of the 44 codes. At tt, samples 1 and 2, on the extracted array, its levels
+equal plain operating points within 0.00012 LSB. That comparison ran the operating-point deck of commit 3d4534c
+and the walk of commit aa84358 through `signoff sim ... static --corner tt --samples 2`, in separate clones.
+
+### Crossed corners
+
+Each bench ran once without mismatch at the crossings that the specification's ranges allow, from a scratch copy
+of the configuration outside the project. The transistor benches ran on the schematic at commit d824f7d, the
+array and static benches on the extracted array at commit 0bcd044. Every row was met and every block worked.
+
+| Crossing | PM (deg) | Gain at 0.3 V (dB) | function (LSB) | glitch (LSB) | settle (us) | noise (nV/rtHz) | power (mW) | dnl (LSB) | span ratio | array span ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 82.8 | 95.2 | 0.101 | 0.010 | 1.001 | 92.8 | 0.354 | 0.010 | 0.49990 | 0.49991 |
+| ff, 1.62 V, 85 C | 82.3 | 91.5 | 0.159 | 0.002 | 1.029 | 93.6 | 0.353 | 0.007 | 0.50000 | 0.50001 |
+| ss, 1.62 V, -40 C, res and cap low | 80.8 | 97.0 | 0.124 | 0.020 | 0.716 | 72.0 | 0.366 | 0.009 | 0.49984 | 0.49984 |
+| ff, 1.98 V, 85 C, res and cap high | 85.8 | 92.1 | 0.197 | 0.000 | 1.073 | 91.2 | 0.427 | 0.005 | 0.50008 | 0.50008 |
+| sf, 1.62 V, -40 C | 85.2 | 96.6 | 0.140 | 0.031 | 0.843 | 71.6 | 0.356 | 0.006 | 0.49999 | 0.50000 |
+| fs, 1.62 V, -40 C | 83.8 | 97.3 | 0.146 | 0.014 | 0.861 | 72.3 | 0.356 | 0.008 | 0.49983 | 0.49984 |
+| sf, 1.98 V, 85 C | 83.1 | 96.0 | 0.181 | 0.002 | 0.908 | 90.8 | 0.435 | 0.007 | 0.50010 | 0.50010 |
+| fs, 1.98 V, 85 C (fs_hot) | 81.9 | 87.1 | 0.219 | 0.001 | 0.930 | 92.3 | 0.435 | 0.008 | 0.50009 | 0.50010 |
+
+The fs crossing at 1.98 V and 85 C is now the fourth corner, fs_hot, of signoff/firth_ladder.toml.
 
 ### Notes on the figures
 
-- The poly resistors make noise in .noise. A run of the noise bench by hand at tt (schematic, code 512), with
-  ngspice's per-device summary switched on, gave 18.2 nV/rtHz at 10 kHz from the array's resistors and
+- The switches are NMOS only, not transmission gates, which departs from the specification's wording. A PMOS
+  passing 0.65 V with its gate at ground carries under 1 % of the NMOS current even at fast_hot, so it would add
+  only leakage and charge. doc/design_review.rst (C1 and R9) lists this with the other changes to the plan.
+- The poly resistors make noise in .noise. A run of the noise bench by hand at tt (schematic, code 512, first-cut
+  op-amp), with ngspice's per-device summary switched on, gave 18.2 nV/rtHz at 10 kHz from the array's resistors and
   25.8 nV/rtHz from the feedback resistors, of 84.0 nV/rtHz in all.
-- The op-amp's random offset is not held by any row, because DNL and the span ratio cancel it and the function
-  rows run without mismatch. Eight mismatch runs of the buffer alone at tt, by hand, gave 0.3 to 3.2 mV at the input
-  (sigma about 1.6 mV, about 3 LSB at the output), almost all of it from the low-VT input pair.
-- The switches are NMOS only, not transmission gates. A PMOS passing 0.65 V with its gate at ground carries under
-  1 % of the NMOS current even at fast_hot, so it would add only leakage and charge. doc/design_review.rst lists this
-  and the other changes to the plan.
-- Run times in that CI run, one ngspice thread each: static 30 runs of 169 s on average (230 s at most, against a
-  budget of 30 s), function 197 s at most, settle 80 s, power 65 s, stability 12 s, noise 8 s. That is about 100
-  CPU-minutes, so about 50 minutes on 2 cores.
+- The extraction simulates each of the ten bars of a unit and each switch finger on its own, so the array's
+  mismatch is drawn device by device as it is drawn in the layout.
+
+The open items, with their reasons, are in signoff/pending, which CI prints.
 
 ## USE
 
 The IP needs its references from sources of at most 1 Ohm each. The array draws a code-dependent current from
 VREFP (up to 31.8 uA at fast_hot, code 1023 in the low range, in a hand run of the array's schematic), and by
 analysis a series resistance bends the transfer by about 0.02 LSB per ohm in the high range. The bias is 10 uA
-flowing into the ibias pin. The output powers up at code 0 (0.3 V) while rst_n is held low.
+flowing into the ibias pin. The output powers up at code 0 (0.3 V) while rst_n is held low. While the supply
+ramps, the output can rise by up to 0.28 V above that level (printed row powerup_excursion, above).
 
 | Port | Dir | Description |
 |---|---|---|
@@ -85,8 +167,9 @@ flowing into the ibias pin. The output powers up at code 0 (0.3 V) while rst_n i
 
 ## BUILD AND TEST
 
-The project needs ngspice 45 with its vlnggen script, Verilator, Yosys with read_slang, the sky130A PDK in
-$PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a last line of
+The project needs ngspice 45 with its vlnggen script, Verilator, Yosys with read_slang, Magic, Netgen, KLayout
+with its Python module (in $PYTHON_EXE), the sky130A PDK in $PDK_ROOT, Python 3 with numpy and pytest, and
+`signoff`, the project's sign-off tool. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the list in
 signoff/pending.
 
@@ -96,10 +179,11 @@ the RTL by Verilator):
 | Command | What it runs |
 |---|---|
 | `make function` | the main job: the whole circuit at the typical corner, from power-up through the code walk |
-| `make test` | the tests: pytest, then `signoff run signoff/firth_ladder.toml`, then the open items |
+| `make test` | the tests: pytest, then `make gds`, `signoff run signoff/dac_array.toml`, `signoff run signoff/firth_ladder.toml`, and the open items |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`. One bench at one corner runs with
-`signoff sim signoff/firth_ladder.toml BENCH --corner tt` (add `--samples 0` to skip mismatch).
+`signoff sim signoff/firth_ladder.toml BENCH --corner tt` (add `--samples 0` to skip mismatch). `make gds` writes
+the array's layout to build/gds/dac_array.gds, and `make picture` renders doc/dac_array_layout.png from it.
 
 ## LAYOUT OF THE PROJECT
 
@@ -108,7 +192,8 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make test`. On
 | spice/ | sw_half, dac_array, opamp, buffer and the firth_ladder top level, one block a file |
 | rtl/ | dac_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks of the benches, the controller drive and the generated stimulus |
-| scripts/ | measurements that the benches' post steps run, and the stimulus generator |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | the klayout.db script that draws dac_array |
+| scripts/ | measurements that the benches' post steps run, the stimulus generator and the layout picture |
+| signoff/ | the two sign-off configurations, their locked limits and the open items |
 | tests/ | pytest cases and planted faults |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, the layout note and its picture |

@@ -53,6 +53,11 @@ names another corner.
   and the NMOS cascodes' finite gain turns that into about +0.1 mV at the output. function_typical rose from 0.115
   to 0.169 LSB with it. A series resistor in xn3's drain would remove a third of it but costs headroom cold, so it
   was left out.
+- **Offset past its own bound in one sample.** In the CI run of commit aa84358 the static bench's sample 8 reads
+  -12.5 mV of output offset at every locked corner, against the printed row's own bound of 10 mV. An operating
+  point of that sample's deck at tt, run by hand, shows 4.9 mV of threshold difference between the input pair's
+  two devices, about 4 sigma of the 1.42 mV input sigma from 30 hand runs of the op-amp alone. A larger input pair
+  would bring it in, at a cost in bandwidth and phase margin, and waits for later work.
 - **Gain at fast_hot and 0.3 V out.** Open-loop gain read 75 dB because the input pair sits near triode at 0.15 V
   in. The pair was lengthened to 1.5 um, the sinks to 4 um, and the fold bias retuned. It now reads 80.7 dB.
 - **Sink flicker noise.** The NMOS current sinks of the fold gave 88 nV/rtHz at the input and 179 nV/rtHz at the

@@ -117,6 +117,8 @@ high range and 0.018 LSB in the low range.
 
 ## Checks
 
+From the CI run of commit aa84358 (signoff/dac_array.toml, SIGNOFF PASS):
+
 | Check | Result | Source |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no violation | drawn layout |
@@ -126,4 +128,4 @@ high range and 0.018 LSB in the low range.
 
 The extracted netlist holds 1140 bars, 598 transistors and 7567 wiring capacitors. Whole-circuit benches on it
 ran about four times slower than on the schematic with ngspice's default solver (the power deck at tt took 106 s
-against 25 s). The transient benches use KLU, which halves that (power at tt 61 s).
+against 25 s in hand runs). The transient benches use KLU, which halves that (power at tt 60 s in the same CI run).
