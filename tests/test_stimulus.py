@@ -117,5 +117,6 @@ def test_static_walk_covers_the_transitions_in_small_steps():
 def test_static_deck_runs_to_the_end_of_its_walk():
     deck = (ROOT / "benches" / "static.sp").read_text()
     assert ".tran 200n {static_end}" in deck and "static_stimulus.inc" in deck
-    steps = stimulus.static_steps()
-    assert steps[-1][1] == pytest.approx(len(stimulus.STATIC_WALK.codes) * stimulus.STATIC_WALK.hold)
+    include = (ROOT / "benches" / "static_stimulus.inc").read_text()
+    end = next(line.split("=")[1] for line in include.split("\n") if line.startswith(".param static_end="))
+    assert float(end.rstrip("u")) * 1e-6 == pytest.approx(stimulus.static_steps()[-1][1])
