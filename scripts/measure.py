@@ -148,3 +148,100 @@ def function_figures(time, volts, steps, vrefp, vrefn, window):
     worst = int(np.argmax(errors))
     return {"error_lsb": max(errors), "error_worst_code": steps[worst][2], "error_worst_low": steps[worst][3],
             "glitch_lsb": max(glitches), "levels": levels}
+
+
+# MODEL
+
+def endpoint_inl(volts):
+    """INL of a transfer over consecutive codes, in the LSB of the line through its two ends."""
+    volts = np.asarray(volts, float)
+    if len(volts) < 3 or not np.all(np.isfinite(volts)):
+        raise MeasureError(f"a transfer of {len(volts)} levels, or with a value that is not a number")
+    lsb = (volts[-1] - volts[0]) / (len(volts) - 1)
+    if lsb <= 0:
+        raise MeasureError("the transfer falls from its first code to its last")
+    return (volts - volts[0]) / lsb - np.arange(len(volts))
+
+
+def transfer_figures(volts):
+    """Largest |INL| of each range in its own endpoint LSB, and the smallest step of either range in that LSB.
+
+    volts: the 1024 levels of the high range, then the 1024 of the low range."""
+    volts = np.asarray(volts, float)
+    if volts.shape != (2 * CODES,):
+        raise MeasureError(f"{volts.size} levels, where both ranges need {2 * CODES}")
+    figures = {}
+    steps = []
+    for name, levels in (("high", volts[:CODES]), ("low", volts[CODES:])):
+        inl = endpoint_inl(levels)
+        figures[f"inl_{name}_lsb"] = float(np.max(np.abs(inl)))
+        figures[f"inl_{name}_code"] = int(np.argmax(np.abs(inl)))
+        steps.append(np.diff(inl) + 1)
+    figures["step_min_lsb"] = float(min(step.min() for step in steps))
+    return figures
+
+
+def match_lsb(model_high, codes, levels):
+    """Largest difference of endpoint-fit INL between the model's high range and transistor levels at the codes of
+    the 21 major transitions. The transistor levels must include codes 0 and 1023, which set their own line."""
+    model_inl = endpoint_inl(model_high)
+    measured = dict(zip((int(code) for code in codes), np.asarray(levels, float)))
+    wanted = sorted({code for pair in TRANSITIONS for code in pair} | {0, CODES - 1})
+    if missing := [code for code in wanted if code not in measured]:
+        raise MeasureError(f"no transistor level at codes {missing}")
+    lsb = (measured[CODES - 1] - measured[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise MeasureError("the transistor levels fall from code 0 to code 1023")
+    differences = [abs((measured[code] - measured[0]) / lsb - code - model_inl[code])
+                   for pair in TRANSITIONS for code in pair]
+    return float(max(differences))
+
+
+def sfdr_db(time, volts, start, periods, frequency, band, points_per_period=4000):
+    """Spurious-free dynamic range of a wave over whole periods from start: the fundamental against the largest
+    other component from the first bin up to band (Hz), without a window."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    stop = start + periods / frequency
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the wave")
+    count = periods * points_per_period
+    grid = start + np.arange(count) / (frequency * points_per_period)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, volts)))
+    top = int(band / frequency * periods)
+    if top < 2 * periods or top >= len(spectrum):
+        raise MeasureError(f"a band of {band:g} Hz holds no harmonic at {points_per_period} points a period")
+    others = np.delete(spectrum[1:top + 1], periods - 1)
+    return float(20 * np.log10(spectrum[periods] / np.max(others)))
+
+
+def _fraction_crossings(time, volts, edge, stop, fractions):
+    """First time after edge at which a step reaches each fraction of its swing, the swing measured at edge and stop."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if not time[0] <= edge < stop <= time[-1]:
+        raise MeasureError(f"the step {edge:g} to {stop:g} s lies outside the wave")
+    initial, final = np.interp(edge, time, volts), np.interp(stop, time, volts)
+    if initial == final:
+        raise MeasureError(f"the wave does not move between {edge:g} and {stop:g} s")
+    inside = (time >= edge) & (time <= stop)
+    fraction, t = (volts[inside] - initial) / (final - initial), time[inside]
+    crossings = []
+    for level in fractions:
+        above = np.nonzero(fraction >= level)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise MeasureError(f"the step never crosses {level:.0%} of its swing")
+        index = above[0]
+        crossings.append(t[index - 1] + (t[index] - t[index - 1]) * (level - fraction[index - 1])
+                         / (fraction[index] - fraction[index - 1]))
+    return crossings, final - initial
+
+
+def pole_tau(time, volts, edge, stop):
+    """Time constant of a small step from edge, by its 10 % to 90 % rise time over ln 9."""
+    (early, late), _ = _fraction_crossings(time, volts, edge, stop, (0.1, 0.9))
+    return (late - early) / np.log(9)
+
+
+def slew_rate(time, volts, edge, stop):
+    """Mean slope (V/s, positive both ways) of a large step between 20 % and 80 % of its swing."""
+    (early, late), swing = _fraction_crossings(time, volts, edge, stop, (0.2, 0.8))
+    return 0.6 * abs(swing) / (late - early)
