@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dac_array.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup cosim gds picture function logic test pytest signoff stimulus clean
+.PHONY: setup cosim gds picture function model sweep logic test pytest signoff stimulus clean
 
 # SET-UP
 setup: cosim
@@ -40,6 +40,17 @@ picture: gds
 # MAIN JOB: WHOLE CIRCUIT AT TYPICAL
 function: setup
 	signoff sim $(CONFIG) function --corner tt
+
+# MODEL BENCH AT TYPICAL
+model: setup gds
+	signoff sim $(CONFIG) model --corner tt
+
+# LONG SWEEP
+# Outside CI: about ten minutes a run. The report is written whether or not a stretch row was met.
+SWEEP := $(BUILD)/sweep
+sweep: setup gds
+	-signoff sim benches/sweep.toml sweep model --corner tt,slow_cold --samples 2 -j 4 --out $(SWEEP)
+	$(PYTHON) -m scripts.sweep_report $(SWEEP) doc/long_sweep.md "make sweep at $$(git rev-parse --short HEAD)"
 
 # LOGIC BENCH AND RESET TEST
 logic:

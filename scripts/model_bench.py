@@ -40,7 +40,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def _environment():
+def environment():
     try:
         corner = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner")}
         corner.update({name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdd", "vrefp", "vrefn", "ibias")})
@@ -55,7 +55,7 @@ def _cell_text(name):
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
-def _ngspice(folder, deck_name, text, outputs):
+def run_ngspice(folder, deck_name, text, outputs):
     (folder / deck_name).write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / (deck_name.rsplit(".", 1)[0] + ".log")
@@ -73,9 +73,10 @@ def _ngspice(folder, deck_name, text, outputs):
 
 # TRANSISTOR CORE
 
-def core_deck(corner, holds):
-    header = [
-        "firth-ladder model bench, block runs and static walk on the transistor core",
+def core_deck(corner, holds, signals=CORE_SIGNALS, output="core.txt",
+              title="firth-ladder model bench, block runs and static walk on the transistor core"):
+    lines = [
+        title,
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         _cell_text("buffer.spice"),
@@ -90,17 +91,17 @@ def core_deck(corner, holds):
         "xdut " + " ".join(PORTS) + " vrefp vrefn ibias out vdd 0 firth_ladder",
         "rload out 0 10k",
         "cload out 0 20p",
-        ".save " + " ".join(CORE_SIGNALS),
+        ".save " + " ".join(signals),
         ".options xmu=0.3 klu",
         ".tran 200n {core_end}",
         ".control",
         "set wr_singlescale",
         "run",
-        "wrdata core.txt " + " ".join(CORE_SIGNALS),
+        f"wrdata {output} " + " ".join(signals),
         ".endc",
         ".end",
     ]
-    return "\n".join(header) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def fit_core(time, signals, holds):
@@ -198,7 +199,7 @@ def sine_codes():
 
 
 def sine_model_deck(low):
-    holds = [stimulus._code_hold("sine", int(code), low, 1 / (SINE_FREQUENCY * SINE_UPDATES)) for code in sine_codes()]
+    holds = [stimulus.code_hold("sine", int(code), low, 1 / (SINE_FREQUENCY * SINE_UPDATES)) for code in sine_codes()]
     name = "sine_low" if low else "sine_high"
     lines = [
         f"firth-ladder model, 1 kHz sine at 200 kS/s, {'low' if low else 'high'} range",
@@ -227,7 +228,7 @@ def run(corner):
     folder.mkdir(parents=True, exist_ok=True)
 
     holds = stimulus.core_holds()
-    _ngspice(folder, "core.sp", core_deck(corner, holds), ["core.txt"])
+    run_ngspice(folder, "core.sp", core_deck(corner, holds), ["core.txt"])
     time, signals = measure.read_wave(folder / "core.txt", len(CORE_SIGNALS))
     if time[-1] < stimulus.hold_times(holds)[-1][1] - MARGIN:
         raise BenchError(f"the core run stopped at {time[-1]:g} s")
@@ -240,7 +241,7 @@ def run(corner):
     if compiled.returncode != 0 or not (folder / "firth_ladder.osdi").is_file():
         raise BenchError(f"openvaf failed: {compiled.stdout[-400:]} {compiled.stderr[-400:]}")
 
-    _ngspice(folder, "model_dc.sp", static_model_deck(), ["model_dc.txt"])
+    run_ngspice(folder, "model_dc.sp", static_model_deck(), ["model_dc.txt"])
     codes, (levels,) = measure.read_wave(folder / "model_dc.txt", 1)
     if not np.array_equal(codes, np.arange(2 * measure.CODES)):
         raise BenchError("the model's DC sweep did not visit every code once")
@@ -249,7 +250,7 @@ def run(corner):
 
     for low in (stimulus.HIGH, stimulus.LOW):
         text, output = sine_model_deck(low)
-        _ngspice(folder, output.replace(".txt", ".sp"), text, [output])
+        run_ngspice(folder, output.replace(".txt", ".sp"), text, [output])
         time, (volts,) = measure.read_wave(folder / output, 1)
         figures[f"sfdr_{'low' if low else 'high'}_db"] = measure.sfdr_db(
             time, volts, start=1 / SINE_FREQUENCY, periods=SINE_PERIODS - 1, frequency=SINE_FREQUENCY, band=SINE_BAND)
@@ -263,7 +264,7 @@ def run(corner):
 
 def main():
     try:
-        figures = run(_environment())
+        figures = run(environment())
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

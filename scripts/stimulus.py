@@ -173,7 +173,7 @@ class Hold:
     low: int = HIGH
 
 
-def _code_hold(tag, code, low, hold):
+def code_hold(tag, code, low, hold):
     return Hold(tag, tuple(selects(code, low).items()), hold, code, low)
 
 
@@ -186,10 +186,10 @@ def core_holds():
     # The buffer swings across its range here, and its input draws current until it has settled
     holds += [Hold("array", tuple(on.items()), STEP_HOLD)]
     holds += [Hold("array", tuple({**on, half: 0}.items()), PATTERN_HOLD) for half in HALVES]
-    holds += [_code_hold("buffer", code, HIGH, BUFFER_HOLD) for code in BUFFER_CODES]
-    holds += [_code_hold("pole", code, HIGH, STEP_HOLD) for code in POLE_STEP]
-    holds += [_code_hold("slew", code, HIGH, STEP_HOLD) for code in (0, CODES - 1, 0)]
-    holds += [_code_hold("walk", code, low, STATIC_WALK.hold) for code, low in STATIC_WALK.codes]
+    holds += [code_hold("buffer", code, HIGH, BUFFER_HOLD) for code in BUFFER_CODES]
+    holds += [code_hold("pole", code, HIGH, STEP_HOLD) for code in POLE_STEP]
+    holds += [code_hold("slew", code, HIGH, STEP_HOLD) for code in (0, CODES - 1, 0)]
+    holds += [code_hold("walk", code, low, STATIC_WALK.hold) for code, low in STATIC_WALK.codes]
     return holds
 
 

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from scripts import blocks, measure, model_bench, stimulus
+from scripts import blocks, measure, model_bench, stimulus, sweep_bench, sweep_report
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VP, VN = 0.65, 0.15
@@ -303,10 +303,48 @@ def test_model_shows_the_switch_bow(tmp_path):
                                              + model_bench.model_card(parameters, 1.8))
     subprocess.run(["openvaf", str(model_bench.MODEL_SOURCE), "-o", str(tmp_path / "firth_ladder.osdi")],
                    check=True, capture_output=True)
-    model_bench._ngspice(tmp_path, "model_dc.sp", model_bench.static_model_deck(), ["model_dc.txt"])
+    model_bench.run_ngspice(tmp_path, "model_dc.sp", model_bench.static_model_deck(), ["model_dc.txt"])
     codes, (levels,) = measure.read_wave(tmp_path / "model_dc.txt", 1)
     inl = measure.endpoint_inl(levels[:measure.CODES])
     assert inl[512] == pytest.approx(delta * 0.25 * measure.CODES, rel=0.05)
     # In the low range only the A half of an active unit goes to vrefp, which halves the bow in that range's LSB
     low = measure.endpoint_inl(levels[measure.CODES:])
     assert low[512] == pytest.approx(0.5 * inl[512], rel=0.05)
+
+
+# LONG SWEEP
+
+def test_sweep_figures_of_a_known_transfer():
+    high, low = line(), line(high=0.8)
+    lsb = (high[-1] - high[0]) / (measure.CODES - 1)
+    high[640:] += 0.3 * lsb
+    high[-1] -= 0.3 * lsb
+    figures = sweep_bench.sweep_figures(np.concatenate([high, low]))
+    assert figures["dnl_high_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert figures["span_ratio"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_sweep_report_reads_printed_figures(tmp_path):
+    (tmp_path / "command.log").write_text("inl_high_lsb = 0.31\nnoise from a tool\nstep_min_lsb = -0.02\n")
+    assert sweep_report.read_figures(tmp_path / "command.log") == {"inl_high_lsb": 0.31, "step_min_lsb": -0.02}
+
+
+@pytest.mark.parametrize("text", ["", "inl_high_lsb = high\n"])
+def test_sweep_report_refuses_a_garbled_log(tmp_path, text):
+    (tmp_path / "command.log").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        sweep_report.read_figures(tmp_path / "command.log")
+
+
+def test_sweep_report_refuses_a_missing_log(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        sweep_report.read_figures(tmp_path / "command.log")
+
+
+def test_inl_difference_of_a_known_bump():
+    sweep = np.concatenate([line(), line(high=0.8)])
+    model = sweep.copy()
+    model[1024 + 300] += 0.25 * (sweep[1025] - sweep[1024])
+    high, low = sweep_report.inl_difference(sweep, model)
+    assert high == pytest.approx(0.0, abs=1e-9)
+    assert low == pytest.approx(0.25, abs=1e-6)
