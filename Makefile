@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dac_array.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup cosim gds picture function test pytest signoff stimulus clean
+.PHONY: setup cosim gds picture function flow test pytest signoff stimulus clean
 
 # SET-UP
 setup: cosim
@@ -40,6 +40,10 @@ picture: gds
 # MAIN JOB: WHOLE CIRCUIT AT TYPICAL
 function: setup
 	signoff sim $(CONFIG) function --corner tt
+
+# STOCK OPENROAD FLOW OF THE LOGIC
+flow:
+	signoff sim $(CONFIG) flow
 
 # TESTS AND SIGN-OFF
 test: setup pytest signoff
