@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dac_array.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup cosim gds picture function model sweep logic test pytest signoff stimulus clean
+.PHONY: setup cosim gds picture function model sweep logic flow test pytest signoff stimulus clean
 
 # SET-UP
 setup: cosim
@@ -55,6 +55,10 @@ sweep: setup gds
 # LOGIC BENCH AND RESET TEST
 logic:
 	$(PYTHON) -m scripts.logic $(BUILD)/logic
+
+# STOCK OPENROAD FLOW OF THE LOGIC
+flow:
+	signoff sim $(CONFIG) flow
 
 # TESTS AND SIGN-OFF
 test: setup pytest signoff
