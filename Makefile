@@ -5,8 +5,10 @@ CONFIG := signoff/firth_ladder.toml
 ARRAY_CONFIG := signoff/dac_array.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+# The plots in doc/ are left out of the check for local changes, because each run of make plots rewrites them
+REVISION = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')
 
-.PHONY: setup cosim gds picture function test pytest signoff stimulus clean
+.PHONY: setup cosim gds picture function plots test pytest signoff stimulus clean
 
 # SET-UP
 setup: cosim
@@ -40,6 +42,14 @@ picture: gds
 # MAIN JOB: WHOLE CIRCUIT AT TYPICAL
 function: setup
 	signoff sim $(CONFIG) function --corner tt
+
+# DATASHEET PLOTS
+# One bench at a time and at most two runs at once. The plots read the run folders that these calls leave.
+plots: setup gds
+	signoff sim $(CONFIG) settle --corner tt,slow_cold,fast_hot -j 2
+	signoff sim $(CONFIG) stability --corner tt -j 1
+	signoff sim $(CONFIG) noise --corner tt -j 1
+	$(PYTHON) -m scripts.plots --run "signoff sim at $(REVISION)"
 
 # TESTS AND SIGN-OFF
 test: setup pytest signoff

@@ -40,5 +40,10 @@ end
 let vn_1k_nv = onoise_spectrum[10] * 1e9
 let vn_10k_nv = onoise_spectrum[20] * 1e9
 print vn_1k_nv vn_10k_nv
+
+* PLOT DATA
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

@@ -41,5 +41,17 @@ cload out 0 20p
 set wr_singlescale
 run
 wrdata settle.txt v(out)
+
+* PLOT DATA
+* Both full-scale steps on a 10 ns grid. The grid stops 10 ns short of the run, whose last point may fall just
+* before its end.
+set run_plot = $curplot
+setplot new
+compose time start=14.5u stop=24.99u step=10n
+setscale time
+set polydegree = 1
+let out = interpolate({$run_plot}.v(out))
+set wr_vecnames
+wrdata settle_plot.txt out
 .endc
 .end

@@ -113,6 +113,11 @@ foreach level 0v3 0v8 1v3
   let phase_{$level} = 180/pi*cph(loop)
 end
 
+* PLOT DATA
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_0v3 phase_0v3 gain_0v8 phase_0v8 gain_1v3 phase_1v3
+
 * MARGINS
 * Open-loop gain is the loop gain at 10 Hz over the feedback factor of 1/2.
 foreach level 0v3 0v8 1v3
