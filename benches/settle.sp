@@ -47,7 +47,7 @@ wrdata settle.txt v(out)
 * before its end.
 set run_plot = $curplot
 setplot new
-compose time start=14.5u stop=24.99u step=10n
+compose time start=14.5u stop=24.99u lin=1050
 setscale time
 set polydegree = 1
 let out = interpolate({$run_plot}.v(out))
