@@ -127,7 +127,16 @@ class Runs:
             first = deck.read_text().splitlines()[0]
         except (OSError, IndexError) as error:
             raise MeasureError(f"no run of bench {bench} at {corner}: {error}") from None
-        if not first.startswith(f"* run at {corner},"):
+        if corner not in self.corners:
+            raise MeasureError(f"no corner {corner} in the configuration")
+        expected = self.corners[corner]
+        match = re.match(r"\* run at (\w+), (\S+) V, (\S+) C", first)
+        try:
+            same = match and (match[1], float(match[2]), float(match[3])) == (
+                expected["process"], float(expected["vdd"]), float(expected["temp"]))
+        except (KeyError, ValueError):
+            same = False
+        if not same:
             raise MeasureError(f"{deck}: begins '{first}', not a run at {corner}")
         return folder
 
@@ -219,7 +228,7 @@ def step_response(runs):
         top.legend(fontsize=6, loc="center right", title="settled to 0.5 LSB", title_fontsize=6)
         bottom.legend(fontsize=6, loc="upper right")
         bottom.set_ylim(-3, 3)
-        bottom.set_xlim(-0.2, 3.0)
+        bottom.set_xlim(-0.2, 2.0)
         bottom.set_xlabel("time from the update edge (us)", fontsize=7)
     axes[0, 0].set_ylabel("output (V)", fontsize=7)
     axes[1, 0].set_ylabel("error (LSB)", fontsize=7)

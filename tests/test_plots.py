@@ -89,10 +89,16 @@ def test_netlist_without_known_cells_fails(tmp_path):
 
 def test_run_of_another_corner_fails(tmp_path):
     folder = stability_run(tmp_path)
-    (folder / "run.sp").write_text("* run at slow_cold, 1.62 V, -40 C\n")
-    runs = plots.Runs(tmp_path, "test", {}, {})
+    (folder / "run.sp").write_text("* run at ss, 1.62 V, -40 C, res high, cap high\n")
+    runs = plots.Runs(tmp_path, "test", *plots.load_config())
     with pytest.raises(MeasureError, match="not a run at tt"):
         runs.folder("stability", "tt")
+
+
+def test_run_at_the_corner_is_found(tmp_path):
+    folder = stability_run(tmp_path)
+    runs = plots.Runs(tmp_path, "test", *plots.load_config())
+    assert runs.folder("stability", "tt") == folder
 
 
 # FIGURES
