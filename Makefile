@@ -5,8 +5,10 @@ CONFIG := signoff/firth_ladder.toml
 ARRAY_CONFIG := signoff/dac_array.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+# The plots in doc/ are left out of the check for local changes, because each run of make plots rewrites them
+REVISION = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')
 
-.PHONY: setup cosim gds picture function model sweep logic flow test pytest signoff stimulus clean
+.PHONY: setup cosim gds picture function model sweep logic flow plots test pytest signoff stimulus clean
 
 # SET-UP
 setup: cosim
@@ -50,7 +52,7 @@ model: setup gds
 SWEEP := $(BUILD)/sweep
 sweep: setup gds
 	-signoff sim benches/sweep.toml sweep model --corner tt,slow_cold --samples 2 -j 4 --out $(SWEEP)
-	$(PYTHON) -m scripts.sweep_report $(SWEEP) doc/long_sweep.md "make sweep at $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m scripts.sweep_report $(SWEEP) doc/long_sweep.md "make sweep at $(REVISION)"
 
 # LOGIC BENCH AND RESET TEST
 logic:
@@ -59,6 +61,14 @@ logic:
 # STOCK OPENROAD FLOW OF THE LOGIC
 flow:
 	signoff sim $(CONFIG) flow
+
+# DATASHEET PLOTS
+# One bench at a time and at most two runs at once. The plots read the run folders that these calls leave.
+plots: setup gds
+	signoff sim $(CONFIG) settle --corner tt,slow_cold,fast_hot -j 2
+	signoff sim $(CONFIG) stability --corner tt -j 1
+	signoff sim $(CONFIG) noise --corner tt -j 1
+	$(PYTHON) -m scripts.plots --run "signoff sim at $(REVISION)"
 
 # TESTS AND SIGN-OFF
 test: setup pytest signoff
