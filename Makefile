@@ -68,6 +68,7 @@ plots: setup gds
 	signoff sim $(CONFIG) settle --corner tt,slow_cold,fast_hot -j 2
 	signoff sim $(CONFIG) stability --corner tt -j 1
 	signoff sim $(CONFIG) noise --corner tt -j 1
+	signoff sim $(CONFIG) model --corner tt --samples 2 -j 2
 	$(PYTHON) -m scripts.plots --run "signoff sim at $(REVISION)"
 
 # TESTS AND SIGN-OFF

@@ -1,5 +1,8 @@
 """Figures of the firth-ladder benches, from the data that the decks write."""
 
+import pathlib
+import re
+
 import numpy as np
 
 CODES = 1024
@@ -34,6 +37,24 @@ def read_wave(path, signals):
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards or a value is not a number")
     return data[:, 0], data[:, 1:].T
+
+
+def read_figures(path):
+    """Figures printed as 'name = number', one a line; other lines are passed over."""
+    figures = {}
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    for line in text.splitlines():
+        if match := re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line):
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{path}: '{line}' is not a number") from None
+    if not figures:
+        raise MeasureError(f"{path}: no figures")
+    return figures
 
 
 # STATIC

@@ -1,4 +1,4 @@
-"""Datasheet plots from the run folders of the settle, stability and noise benches. Run in the project's root as
+"""Datasheet plots from the run folders of the settle, stability, noise and model benches. Run in the project's root as
 `python3 -m scripts.plots --run "signoff sim at COMMIT"`."""
 
 import argparse
@@ -58,22 +58,6 @@ def read_table(path, columns):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: {columns[0]} does not rise from row to row")
     return dict(zip(columns, data.T))
-
-
-def read_figures(path):
-    """Figures printed as 'name = number', one a line."""
-    figures = {}
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    for line in text.splitlines():
-        if match := re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line):
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                continue
-    return figures
 
 
 def netlist_source(path):
@@ -140,6 +124,17 @@ class Runs:
             raise MeasureError(f"{deck}: begins '{first}', not a run at {corner}")
         return folder
 
+    def command_folder(self, bench, corner, sample):
+        """Run folder of a command bench at one corner and mismatch sample, checked against signoff's header."""
+        folder = self.build / f"{self.config_name}.sim.{bench}" / "spec" / bench / f"{corner}_sample_{sample}"
+        try:
+            first = (folder / "header.spice").read_text().splitlines()[0]
+        except (OSError, IndexError) as error:
+            raise MeasureError(f"no run of bench {bench} at {corner} sample {sample}: {error}") from None
+        if first.strip() != f"* {corner} sample {sample}":
+            raise MeasureError(f"{folder / 'header.spice'}: begins '{first}', not {corner} sample {sample}")
+        return folder
+
     def source(self, bench, corner):
         return netlist_source(self.folder(bench, corner) / "cells.spice")
 
@@ -200,7 +195,7 @@ def step_response(runs):
     for corner in STEP_CORNERS:
         folder = runs.folder("settle", corner)
         wave = read_table(folder / "settle_plot.txt", ("time", "out"))
-        figures = read_figures(folder / "post.log")
+        figures = measure.read_figures(folder / "post.log")
         lsb = measure.lsb_high(runs.param(corner, "vrefp"), runs.param(corner, "vrefn"))
         for name, (start, stop, _, _) in edges.items():
             if not wave["time"][0] < start - 0.2e-6 or not stop - 10e-9 <= wave["time"][-1] + 1e-12:
@@ -301,7 +296,41 @@ def noise_spectrum(runs):
     return figure
 
 
-PLOTS = {"step_response": step_response, "loop_gain": loop_gain, "noise_spectrum": noise_spectrum}
+def model_transfer(runs):
+    folder = runs.command_folder("model", "tt", 1)
+    codes, (levels,) = measure.read_wave(folder / "model_dc.txt", 1)
+    if len(levels) != 2 * measure.CODES:
+        raise MeasureError(f"{folder / 'model_dc.txt'}: {len(levels)} levels, where both ranges need {2 * measure.CODES}")
+    source = netlist_source(folder / "cells.spice")
+    ranges = {"high range": levels[:measure.CODES], "low range": levels[measure.CODES:]}
+
+    figure, axes = _figure((2, 1), f"Verilog-A model, tt sample 1, parameters from block runs ({source})",
+                           f"{GENERATOR}, bench model at tt sample 1, {runs.label}")
+    inl_axis, dnl_axis = axes[:, 0]
+    for (name, volts), colour in zip(ranges.items(), ("tab:blue", "tab:orange")):
+        inl = measure.endpoint_inl(volts)
+        dnl = np.diff(inl)
+        inl_axis.plot(np.arange(measure.CODES), inl, color=colour, linewidth=0.8,
+                      label=f"{name}: INL within {np.max(np.abs(inl)):.2f} LSB")
+        dnl_axis.plot(np.arange(1, measure.CODES), dnl, color=colour, linewidth=0.6,
+                      label=f"{name}: DNL within {np.max(np.abs(dnl)):.2f} LSB")
+    limit = runs.limit("inl_high", "max")
+    inl_axis.axhline(limit, color="tab:red", linewidth=0.7, linestyle="--")
+    inl_axis.axhline(-limit, color="tab:red", linewidth=0.7, linestyle="--")
+    inl_axis.set_ylim(-1.2 * limit, 1.2 * limit)
+    dnl_axis.set_ylim(-0.6, 0.6)
+    for axis, name in ((inl_axis, "INL"), (dnl_axis, "DNL")):
+        axis.set_ylabel(f"{name} (own LSB)", fontsize=7)
+        axis.legend(fontsize=6, loc="lower right")
+    dnl_axis.set_xlim(0, measure.CODES - 1)
+    dnl_axis.set_xticks(range(0, measure.CODES + 1, 128))
+    dnl_axis.set_xlabel("code", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
+PLOTS = {"step_response": step_response, "loop_gain": loop_gain, "noise_spectrum": noise_spectrum,
+         "model_transfer": model_transfer}
 
 
 def main(argv=None):

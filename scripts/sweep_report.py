@@ -2,33 +2,11 @@
 `python3 -m scripts.sweep_report RUN_FOLDER OUTPUT.md "RUN NAME"`."""
 
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 from . import measure
-
-LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def read_figures(path):
-    """Figures that a command bench printed as 'name = number'."""
-    figures = {}
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
-    for line in text.splitlines():
-        if match := LINE.match(line.strip()):
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise measure.MeasureError(f"{path}: '{line}' is not a number") from None
-    if not figures:
-        raise measure.MeasureError(f"{path}: no figures")
-    return figures
-
 
 def inl_difference(sweep_levels, model_levels):
     """Largest difference of endpoint-fit INL between the sweep and the model over every code, for each range."""
@@ -47,7 +25,7 @@ def rows(folder):
     table = []
     for run in runs:
         model = run.parent.parent / "model" / run.name
-        sweep_figures, model_figures = read_figures(run / "command.log"), read_figures(model / "command.log")
+        sweep_figures, model_figures = measure.read_figures(run / "command.log"), measure.read_figures(model / "command.log")
         _, (model_levels,) = measure.read_wave(model / "model_dc.txt", 1)
         high, low = inl_difference(np.loadtxt(run / "levels.txt"), model_levels)
         corner, sample = run.name.rsplit("_sample_", 1)

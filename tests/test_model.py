@@ -326,19 +326,19 @@ def test_sweep_figures_of_a_known_transfer():
 
 def test_sweep_report_reads_printed_figures(tmp_path):
     (tmp_path / "command.log").write_text("inl_high_lsb = 0.31\nnoise from a tool\nstep_min_lsb = -0.02\n")
-    assert sweep_report.read_figures(tmp_path / "command.log") == {"inl_high_lsb": 0.31, "step_min_lsb": -0.02}
+    assert measure.read_figures(tmp_path / "command.log") == {"inl_high_lsb": 0.31, "step_min_lsb": -0.02}
 
 
 @pytest.mark.parametrize("text", ["", "inl_high_lsb = high\n"])
 def test_sweep_report_refuses_a_garbled_log(tmp_path, text):
     (tmp_path / "command.log").write_text(text)
     with pytest.raises(measure.MeasureError):
-        sweep_report.read_figures(tmp_path / "command.log")
+        measure.read_figures(tmp_path / "command.log")
 
 
 def test_sweep_report_refuses_a_missing_log(tmp_path):
     with pytest.raises(measure.MeasureError):
-        sweep_report.read_figures(tmp_path / "command.log")
+        measure.read_figures(tmp_path / "command.log")
 
 
 def test_inl_difference_of_a_known_bump():

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from scripts import plots
+from scripts import measure, plots
 from scripts.measure import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -68,7 +68,7 @@ def test_garbled_file_fails(tmp_path, damage):
 
 def test_printed_figures_are_read_by_name(tmp_path):
     (tmp_path / "post.log").write_text("t_rise_us = 0.88686\nt_fall_us = 0.82671\nwarning: not a figure\n")
-    assert plots.read_figures(tmp_path / "post.log") == {"t_rise_us": 0.88686, "t_fall_us": 0.82671}
+    assert measure.read_figures(tmp_path / "post.log") == {"t_rise_us": 0.88686, "t_fall_us": 0.82671}
 
 
 @pytest.mark.parametrize("lines, source", [
@@ -152,4 +152,32 @@ def test_missing_run_writes_no_plot(tmp_path, capsys):
     code = plots.main(["--run", "test run", "--build", str(tmp_path / "build"), "--out", str(tmp_path / "doc")])
     assert code == 1
     assert "no run of bench settle" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def model_run(build, header="* tt sample 1", levels=None):
+    folder = build / "firth_ladder.sim.model" / "spec" / "model" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header + "\n")
+    (folder / "cells.spice").write_text("* dac_array, extracted by Magic\n* opamp\n")
+    if levels is None:
+        levels = np.concatenate([np.linspace(0.3, 1.3, 1024), np.linspace(0.3, 0.8, 1024)])
+    np.savetxt(folder / "model_dc.txt", np.column_stack([np.arange(len(levels)), levels]))
+    return folder
+
+
+def test_model_plot_is_written(tmp_path):
+    model_run(tmp_path / "build")
+    code = plots.main(["--run", "test run", "--build", str(tmp_path / "build"), "--out", str(tmp_path / "doc"),
+                       "model_transfer"])
+    assert code == 0
+    assert (tmp_path / "doc" / "model_transfer.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("header, levels", [("* tt sample 2", None), ("* tt sample 1", np.linspace(0.3, 1.3, 1024))])
+def test_model_run_of_another_sample_or_short_fails(tmp_path, capsys, header, levels):
+    model_run(tmp_path / "build", header, levels)
+    code = plots.main(["--run", "test run", "--build", str(tmp_path / "build"), "--out", str(tmp_path / "doc"),
+                       "model_transfer"])
+    assert code == 1
     assert not (tmp_path / "doc").exists()
