@@ -142,14 +142,13 @@ and from hand runs of the power deck at tt.
 
 ## Model
 
-- **The array fit left a residual at the first all-vrefp pattern.** That pattern follows a 1 V swing of the
-  output, and after 0.5 us the buffer was still slewing, so its input drew about 9 nA from the summing node. The
-  fit read it as a current-law residual of 1.9e-4 of the currents at tt (model bench, nominal run), over the
-  fit's own bound. The pattern is now held for 3 us, and the other patterns, which move the output little, keep
-  0.5 us.
+- **The array fit left a residual at the first all-vrefp pattern.** That pattern follows a 1 V swing of the output,
+  and after 0.5 us the buffer was still slewing, so its input drew about 9 nA from the summing node. The fit read it
+  as a current-law residual of 1.9e-4 of the currents at tt (model bench, nominal run), over the fit's own bound.
+  The pattern is now held for 3 us, and the other patterns, which move the output little, keep 0.5 us.
 - **A Norton output on the model's state node loaded it.** The first model wrote the output as a resistor from the
-  held node, whose currents are scaled to picoamps, so the 10 kOhm load pulled the output to 18 mV. The output is
-  now a transconductance driven by the held node, which the load cannot reach.
-- **floor() lags one point in a DC sweep.** With the selects decoded from a swept code by floor(), ngspice
-  repeated one code and skipped the next at codes 960 and 1017 to 1023 of the first sweep, because an expression with zero derivative
-  keeps the previous point's value. The decoder in the model bench's DC deck uses comparisons only.
+  held node, whose currents are scaled by 1 pF to a few microamps, so the 10 kOhm load pulled the output to 18 mV.
+  The output is now a transconductance driven by the held node, which the load cannot reach.
+- **floor() lags one point in a DC sweep.** With the selects decoded from a swept code by floor(), ngspice repeated
+  one code and skipped the next at codes 960 and 1017 to 1023 of the first sweep, because an expression with zero
+  derivative keeps the previous point's value. The decoder in the model bench's DC deck uses comparisons only.
