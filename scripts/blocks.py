@@ -18,8 +18,8 @@ COLUMN = {name: index for index, name in enumerate(UNKNOWNS)}
 # Conductances are solved in uS and leakage in nA, so that every column is near one
 SCALE = np.array([1e-6] * (len(UNKNOWNS) - 2) + [1e-9, 1e-9])
 
-# Largest rms residual of the array fit against the rms current, before the fit is refused. The solver's own
-# accuracy leaves about 1e-4 at slow_cold, spread over every pattern.
+# Largest rms residual of the array fit against the rms current, before the fit is refused. Settled runs
+# leave about 1e-4 at slow_cold, spread over every pattern.
 FIT_RESIDUAL = 5e-4
 
 
