@@ -233,6 +233,9 @@ def run(corner):
     if time[-1] < stimulus.hold_times(holds)[-1][1] - MARGIN:
         raise BenchError(f"the core run stopped at {time[-1]:g} s")
     parameters, (walk_codes, walk_levels) = fit_core(time, signals, holds)
+    reference_current = max(abs(np.interp(stop - MARGIN, time, signals[CORE_SIGNALS.index(source)]))
+                            for hold, (_, stop) in zip(holds, stimulus.hold_times(holds)) if hold.tag in ("buffer", "walk")
+                            for source in ("i(vpos)", "i(vneg)"))
 
     card = f".param vdd={corner['vdd']} vrefp={corner['vrefp']} vrefn={corner['vrefn']}\n"
     (folder / "model_card.inc").write_text(card + model_card(parameters, corner["vdd"]))
@@ -258,7 +261,8 @@ def run(corner):
 
     figures.update({"buffer_gain": parameters["gain"], "buffer_offset_mv": parameters["offset"] * 1e3,
                     "buffer_tau_ns": parameters["tau"] * 1e9, "buffer_slew_v_per_us": parameters["slew_rate"] * 1e-6,
-                    "r_refp_ohm": parameters["r_refp"], "r_refn_ohm": parameters["r_refn"]})
+                    "r_refp_ohm": parameters["r_refp"], "r_refn_ohm": parameters["r_refn"],
+                    "iref_max_ua": reference_current * 1e6})
     return figures
 
 
