@@ -2,8 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the
-plan, and the plan was fixed before design began. The last column says what covers the finding today. A finding
-whose part is not built yet is marked as waiting, and its part is listed in signoff/pending.
+plan, and the plan was fixed before design began. The last column says what covers the finding today.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +27,17 @@ whose part is not built yet is marked as waiting, and its part is listed in sign
      - high
      - Block runs extract each half's conductance to vrefp and to vrefn, and the model solves the summing node as
        sum(G V) / sum(G).
-     - Waiting for the model: model_match row at every corner, and a pytest case that feeds the node equation a known
-       bow. Both are listed in signoff/pending.
+     - Covered now: model_match row, 5 samples at each locked corner, on the extracted array (CI run named in the
+       README). Two pytest cases feed a 0.08 % switch difference to the node equation and to the compiled model and
+       get the bow of 0.205 LSB at code 512 back, and half of it in the low range's own LSB.
    * - R3
      - A planted unit of segment 8 drawn 5 % short moves INL by only 0.84 LSB, under the 1.0 LSB row, so the fault is
        caught in only some seed sets.
      - medium
      - Plant a unit of segment 1 drawn 10 % short in the netlist that the block runs read (about 3 LSB at code 64).
-     - Waiting for the model: the fault entry with fails = "spec:inl_high", listed in signoff/pending.
+     - Covered now: fault short_unit (the unit drawn short in the layout script and the schematic alike) with
+       fails = "spec:inl_high". In a patched clone, `signoff sim` at tt read inl_high of 3.20 and 3.21 LSB at code 64
+       in samples 1 and 2.
    * - R4
      - The output stage sized for the 130 uA of the load alone cannot source the 162.5 uA that the pin needs at
        1.3 V once the 40 kOhm feedback network is counted, with 0.32 V across it at 1.62 V.
@@ -48,29 +50,27 @@ whose part is not built yet is marked as waiting, and its part is listed in sign
      - medium
      - The IP requires a reference source of at most 1 Ohm. Every bench feeds each reference through 1 Ohm, and the
        array uses wide reference buses.
-     - Covered now: static, noise, power, settle and function benches feed each reference through 1 Ohm. Waiting: the
-       model bench and the datasheet's statement of the requirement.
+     - Covered now: every bench feeds each reference through 1 Ohm. The model bench fits each reference's source
+       resistance from its own run (1.000 Ohm) and the model carries it. The datasheet states the requirement.
    * - R6
      - With one configuration of kind models, the drawn array's DRC, LVS and layout fault would be judged nowhere.
      - medium
      - Once drawn, the array gets its layout key in the models configuration and a configuration of its own, of kind
        analog, that runs DRC, LVS and extraction and carries the layout fault.
-     - Waiting for the drawn array: signoff/dac_array.toml and the layout fault, listed in signoff/pending.
+     - Covered now: signoff/dac_array.toml runs DRC, LVS and extraction with the strap_unit fault, and the models
+       configuration simulates the extracted array in every whole-circuit bench and in the model bench.
    * - R7
      - About 76 ngspice runs fit 30 minutes on 8 cores, but on 2 cores they fit 120 minutes only if a run averages under
        about 3 minutes.
      - medium
      - Run budgets: static at most 30 s, model at most 2 min, function at most 4 min, others at most 1 min.
-     - Covered now for the transistor benches: the CI log's timings, recorded in the README with the run. The
-       function bench keeps its budget (197 s at most), the static bench does not (230 s at most, C5 below). The
-       model bench waits for the model.
+     - Covered now: the CI log's timings, recorded in the README with the run, every bench included.
 
 Changes to the plan
 -------------------
 
 The first cut departs from the plan in the places below. Each change was made because the planned circuit failed a
-simulated case, which doc/failures.md records with the figures of the hand runs on each block's schematic. These changes have not yet had a review by reviewers outside the
-design, and that review stands as an open item in signoff/pending.
+simulated case, which doc/failures.md records with the figures of the hand runs on each block's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +156,8 @@ outside CI, on the schematic without mismatch. Each finding below was repaired o
    * - R11
      - The op-amp's random offset, sigma about 1.6 mV at its input, is held by no row.
      - low
-     - The static bench prints the offset at code 0 against 2 VREFN and the gain error from its mismatch samples.
-       The datasheet, which is not written yet, must state them.
+     - The static bench prints the offset at code 0 against 2 VREFN and the gain error from its mismatch samples,
+       and the datasheet states them.
      - Printed rows offset and gain_error, 10 samples at each locked corner. In the CI run that the README names,
        the offset reads -4.4 to 3.4 mV at the output in nine samples and -12.5 mV in sample 8, past the rows' own
        bound of 10 mV (listed in signoff/pending).
@@ -176,9 +176,10 @@ outside CI, on the schematic without mismatch. Each finding below was repaired o
      - A seed draws mismatch in instance order, so the model bench's block runs and its 44-code transistor run must
        come from one netlist.
      - medium
-     - Nothing to build yet. The static walk is a generated include and a transient, which a command bench can run
-       in the same netlist as the block runs.
-     - Waiting for the model: the model_match row, listed in signoff/pending.
+     - One transient of the model bench holds the array's patterns, the buffer's codes and steps, and then the
+       static walk's 44 codes (scripts/stimulus.py, core_holds), so the fitted parameters and the transistor
+       levels come from one netlist and one mismatch draw.
+     - model_match row at the three locked corners, 5 samples each.
    * - R15
      - At fs, 1.98 V and 85 C the whole-circuit error reached 2.38 LSB at code 0, over the 2 LSB row, with 71 dB of
        open-loop gain at 0.3 V out.
