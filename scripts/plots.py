@@ -304,7 +304,7 @@ def model_transfer(runs):
     source = netlist_source(folder / "cells.spice")
     ranges = {"high range": levels[:measure.CODES], "low range": levels[measure.CODES:]}
 
-    figure, axes = _figure((2, 1), f"Verilog-A model, tt sample 1, parameters from block runs ({source})",
+    figure, axes = _figure((2, 1), f"INL and DNL, Verilog-A model fitted at tt sample 1 ({source})",
                            f"{GENERATOR}, bench model at tt sample 1, {runs.label}")
     inl_axis, dnl_axis = axes[:, 0]
     for (name, volts), colour in zip(ranges.items(), ("tab:blue", "tab:orange")):
