@@ -266,16 +266,17 @@ def run(corner):
     return figures
 
 
-def main():
+def command(name, bench):
+    """Runs a command bench at signoff's corner and prints its figures; a failure prints why and returns 1."""
     try:
-        figures = run(environment())
+        figures = bench(environment())
     except (BenchError, measure.MeasureError, OSError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command("model bench", run))

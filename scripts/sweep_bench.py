@@ -48,16 +48,5 @@ def run(corner):
     return sweep_figures(levels)
 
 
-def main():
-    try:
-        figures = run(model_bench.environment())
-    except (model_bench.BenchError, measure.MeasureError, OSError) as error:
-        print(f"sweep bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(model_bench.command("sweep bench", run))

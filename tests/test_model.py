@@ -348,3 +348,10 @@ def test_inl_difference_of_a_known_bump():
     high, low = sweep_report.inl_difference(sweep, model)
     assert high == pytest.approx(0.0, abs=1e-9)
     assert low == pytest.approx(0.25, abs=1e-6)
+
+
+def test_model_bench_without_its_corner_fails(monkeypatch, capsys):
+    for name in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VREFP", "VREFN", "IBIAS"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert model_bench.command("model bench", model_bench.run) == 1
+    assert "not in the environment" in capsys.readouterr().err
