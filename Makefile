@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dac_array.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 # The plots in doc/ are left out of the check for local changes, because each run of make plots rewrites them
-REVISION = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')
+REVISION := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')
 
 .PHONY: setup cosim gds picture function model sweep logic flow plots test pytest signoff stimulus clean
 
