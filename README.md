@@ -23,18 +23,23 @@ low range. With VREFN = 0.15 V and VREFP = 0.65 V that is 0.3 V to 1.299 V (LSB 
 
 ## RESULTS
 
-Every figure in this section is from the CI run of commit aa84358 (`bash .ci/run` on a fresh clone beside
-../shared, 2026-12-20, 8 cores, 504 s from start to end, about 53 CPU-minutes of simulation and checks), unless
-a paragraph names another run. The array is drawn: every whole-circuit bench simulates the Magic extraction of
-build/gds/dac_array.gds (capacitance only) with the op-amp's schematic, marked "extracted array" below. The
-stability bench runs the buffer alone, so its figures are schematic. signoff's own table calls these rows "on the
-schematic", because the op-amp is not drawn. Rows with mismatch ran 10 fixed-seed samples at each locked corner,
-and the other rows ran at the four corners tt, slow_cold, fast_hot and fs_hot (fs at 1.98 V and 85 C).
+Every figure in this section is from the CI run of commit b8128a2 (`bash .ci/run` on a fresh clone beside
+../shared, 2026-12-20, 8 cores, 1432 s from start to end), unless a paragraph names another run. Both
+configurations ended in SIGNOFF PASS. The array is drawn: every whole-circuit bench and the model bench simulate
+the Magic extraction of build/gds/dac_array.gds (capacitance only) with the op-amp's schematic, marked "extracted
+array" below. The stability bench runs the buffer alone, so its figures are schematic. signoff's own table calls
+these rows "on the schematic", because the op-amp is not drawn. Rows with mismatch ran fixed-seed samples at each
+locked corner (10 for the static bench, 5 for the model bench), and the other rows ran at the four corners tt,
+slow_cold, fast_hot and fs_hot (fs at 1.98 V and 85 C). doc/datasheet.md gives min, typical and max of each.
 
 | Row | Limit | Worst figure | Corner | From |
 |---|---|---|---|---|
 | dnl | at most 0.5 LSB | 0.192 LSB (all: 0.090 to 0.192) | slow_cold, sample 10 | extracted array, mismatch |
 | span_ratio | 0.499 to 0.501 | 0.49964 (all: 0.49964 to 0.50033) | slow_cold, sample 6 | extracted array, mismatch |
+| inl_high | at most 1 LSB | 0.319 LSB (all: 0.118 to 0.319) | slow_cold, sample 2 | model, mismatch |
+| inl_low | at most 1 LSB | 0.345 LSB (all: 0.168 to 0.345) | fast_hot, sample 3 | model, mismatch |
+| monotonic | at least 0 LSB | 0.801 LSB (all: 0.801 to 0.921) | fast_hot, sample 3 | model, mismatch |
+| model_match | at most 0.15 LSB | 0.021 LSB (all: 0.010 to 0.021) | slow_cold, sample 5 | model against extracted array, mismatch |
 | settling | at most 2 us | 0.979 us (all: 0.780 to 0.979) | slow_cold | extracted array |
 | phase_margin | at least 55 deg | 78.5 deg (all: 78.5 to 88.8) | fast_hot | schematic |
 | noise | at most 150 nV/rtHz | 92.5 nV/rtHz (all: 71.2 to 92.5) | fast_hot | extracted array |
@@ -42,12 +47,50 @@ and the other rows ran at the four corners tt, slow_cold, fast_hot and fs_hot (f
 | function_typical | at most 1 LSB | 0.167 LSB | tt | extracted array |
 | function | at most 2 LSB | 0.227 LSB (all: 0.123 to 0.227) | fast_hot | extracted array |
 | range_glitch | at most 0.5 LSB | 0.016 LSB | slow_cold | extracted array |
-| inl_high, inl_low, monotonic, model_match | see the specification | not measured | | model, not built yet |
-| logic_bench, logic_reset | 0 | not measured | | logic bench, not built yet |
-| flow_violations, setup_slack, hold_slack | 0 violations, slack at least 0 | not measured | | flow, not built yet |
-| inl_high_stretch, inl_low_stretch, sfdr_stretch | stretch | not measured | | model, not built yet |
+| logic_bench | 0 | 0 mismatches | RTL | Verilator bench |
+| logic_reset | 0 | 0 unknown bits | RTL | Icarus reset test |
+| flow_violations | 0 | 0 | slow and fast Liberty | routed dac_ctrl |
+| setup_slack | at least 0 ns | 7.371 ns (recovery of rst_n) | slow Liberty corner | routed dac_ctrl |
+| hold_slack | at least 0 ns | 0.268 ns (code[3] to bit_a[3]) | fast Liberty corner | routed dac_ctrl |
+| inl_high_stretch, inl_low_stretch | at most 0.5 LSB | 0.319 and 0.345 LSB | as above | model, mismatch |
+| sfdr_stretch | at least 66 dB | 72.1 dB (all: 72.1 to 72.7) | fast_hot, sample 3 | model, mismatch |
 
-The planted Miller fault (a tenth of the capacitor) was caught: phase margin -7.2 to 1.3 deg at the four corners.
+The planted faults were all caught:
+
+| Fault | Caught by |
+|---|---|
+| short_unit: a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high, 3.11 to 3.32 LSB at all 15 runs |
+| miller_tenth: the Miller capacitor at a tenth of its value | phase_margin, -7.2 to 1.3 deg at the four corners |
+| early_segment: the decoder turns segment 8 on one code early | logic_bench, 64775 mismatches |
+| strap_unit: a unit strapped to the neighbouring segment's x wire (signoff/dac_array.toml) | lvs |
+
+### Model
+
+The model bench runs once for each corner and sample. One transient of the transistor core (extracted array,
+op-amp schematic) holds 86 select patterns of the array, nine codes and three steps for the buffer, and then the
+static bench's 44 codes. From the patterns it fits each half's conductance to vrefp and to vrefn, the series and
+termination conductances and the switches' leakage, by least squares over the reference currents and the current
+law at the summing node and the five ladder nodes. It also fits the buffer's offset, gain and cubic term, its
+closed-loop time constant and its slew rate, and the source resistance of each reference. The Verilog-A model
+(model/firth_ladder.va, compiled by OpenVAF in the run folder) then sweeps all 2048 codes by a DC sweep and plays a
+1 kHz sine at 200 kS/s in each range, and its INL at the 42 codes of the transitions is compared with the core's
+own levels at those codes.
+
+| Fitted or printed | All runs | tt mean |
+|---|---|---|
+| buffer gain | 1.9987 to 2.0007 | 1.9997 |
+| buffer offset at its output | -4.34 to 2.22 mV | -0.86 mV |
+| closed-loop time constant | 90.9 to 115.9 ns | 109.9 ns |
+| slew rate | 2.21 to 2.90 V/us | 2.55 V/us |
+| reference source resistance | 1.000 Ohm (the bench's) | |
+| largest reference current | 25.4 to 30.9 uA (code 1023, low range) | 27.7 uA |
+| SFDR, high range and low range | 72.1 to 73.1 dB and 72.1 to 73.4 dB | |
+
+The long sweep (`make sweep`, outside CI, run at commit d4876f5) walked every code of both ranges on the transistor
+core at tt and slow_cold, samples 1 and 2, beside the model bench at the same seeds. doc/long_sweep.md holds its
+table. The transistors' INL was 0.15 to 0.34 LSB, their largest DNL over all codes 0.21 LSB, the span ratio 0.49989
+to 0.50016, and the model's endpoint-fit INL differed from theirs by at most 0.048 LSB at any code. Every sweep row
+was met, and no failure was recorded.
 
 ### Printed rows
 
@@ -98,17 +141,27 @@ in no layout. doc/layout.md describes the drawing and gives the hand estimates o
 
 ### Run times
 
-Wall time of each run in that CI run, one ngspice thread each, eight at a time:
+The whole CI run took 1432 s on 8 cores: pytest, the array's configuration (about 2 minutes) and the models
+configuration, whose benches took 566 s and whose faults 753 s. Wall time of each run, one ngspice thread each,
+from the files of its run folder:
 
 | Bench | Runs | Mean | Longest |
 |---|---|---|---|
-| static | 30 | 37 s | 43 s (slow_cold at most 39 s) |
-| function | 4 | 195 s | 207 s |
-| settle | 4 | 72 s | 76 s |
-| power | 4 | 61 s | 66 s |
-| noise | 4 | 10 s | 12 s |
-| stability | 4 and 4 under the fault | 6 s | 7 s |
-| array | 30 | 20 s | 25 s |
+| static | 30 | 33 s | 41 s |
+| model | 15 | 110 s | 120 s |
+| model under short_unit | 15 | 93 s | 106 s |
+| function | 4 | 185 s | 190 s |
+| settle | 4 | 75 s | 80 s |
+| power | 4 | 68 s | 72 s |
+| noise | 4 | 11 s | 12 s |
+| stability | 4 and 4 under miller_tenth | 7 s | 8 s |
+| flow | 1 | 87 s | |
+| logic | 1 and 1 under early_segment | 7 s | |
+| array | 30 | 20 s | 23 s |
+
+signoff ran the short-unit fault's 15 model runs about two at a time (752 s for 15 runs of 93 s), which makes the
+faults the longest step. The runs above add up to about 105 CPU-minutes, so a machine with 2 cores needs about an
+hour.
 
 The static bench is one transient walk of the 44 codes. At tt, samples 1 and 2, on the extracted array, its levels
 equal plain operating points within 0.00012 LSB. That comparison ran the operating-point deck of commit 3d4534c
@@ -143,14 +196,16 @@ The fs crossing at 1.98 V and 85 C is now the fourth corner, fs_hot, of signoff/
   25.8 nV/rtHz from the feedback resistors, of 84.0 nV/rtHz in all.
 - The extraction simulates each of the ten bars of a unit and each switch finger on its own, so the array's
   mismatch is drawn device by device as it is drawn in the layout.
+- rst_n is an input that the specification does not list. It puts the output at code 0 at power-up.
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
 ## USE
 
-The IP needs its references from sources of at most 1 Ohm each. The array draws a code-dependent current from
-VREFP (up to 31.8 uA at fast_hot, code 1023 in the low range, in a hand run of the array's schematic), and by
-analysis a series resistance bends the transfer by about 0.02 LSB per ohm in the high range. The bias is 10 uA
+doc/datasheet.md is the IP's datasheet. The IP needs its references from sources of at most 1 Ohm each. The array
+draws a code-dependent current from VREFP and returns it through VREFN, up to 30.9 uA at fast_hot at code 1023 of
+the low range (model bench of the CI run above, extracted array), and by analysis a series resistance bends the
+transfer by about 0.02 LSB per ohm in the high range. The bias is 10 uA
 flowing into the ibias pin. The output powers up at code 0 (0.3 V) while rst_n is held low. While the supply
 ramps, the output can rise by up to 0.28 V above that level (printed row powerup_excursion, above).
 
@@ -167,9 +222,10 @@ ramps, the output can rise by up to 0.28 V above that level (printed row powerup
 
 ## BUILD AND TEST
 
-The project needs ngspice 45 with its vlnggen script, Verilator, Yosys with read_slang, Magic, Netgen, KLayout
-with its Python module (in $PYTHON_EXE), the sky130A PDK in $PDK_ROOT, Python 3 with numpy and pytest, and
-`signoff`, the project's sign-off tool. Only a last line of
+The project needs ngspice 45 with its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang,
+OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, Magic, Netgen, KLayout with its Python module (in
+$PYTHON_EXE), the sky130A PDK in $PDK_ROOT, Python 3 with numpy, pytest and matplotlib, and `signoff`, the
+project's sign-off tool. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the list in
 signoff/pending.
 
@@ -181,6 +237,16 @@ the RTL by Verilator):
 | `make function` | the main job: the whole circuit at the typical corner, from power-up through the code walk |
 | `make test` | the tests: pytest, then `make gds`, `signoff run signoff/dac_array.toml`, `signoff run signoff/firth_ladder.toml`, and the open items |
 
+Other targets, none of them run by CI:
+
+| Command | What it runs |
+|---|---|
+| `make model` | the model bench at tt |
+| `make logic` | the logic bench and the reset test, into build/logic |
+| `make flow` | the OpenROAD flow of dac_ctrl and its figures, into build/flow |
+| `make sweep` | every code of both ranges on the transistor core at tt and slow_cold, samples 1 and 2, beside the model bench, then doc/long_sweep.md (about 30 minutes on 4 cores) |
+| `make plots` | settle at tt, slow_cold and fast_hot, stability and noise at tt, the model bench at tt, then the datasheet plots in doc/ |
+
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`. One bench at one corner runs with
 `signoff sim signoff/firth_ladder.toml BENCH --corner tt` (add `--samples 0` to skip mismatch). `make gds` writes
 the array's layout to build/gds/dac_array.gds, and `make picture` renders doc/dac_array_layout.png from it.
@@ -191,9 +257,11 @@ the array's layout to build/gds/dac_array.gds, and `make picture` renders doc/da
 |---|---|
 | spice/ | sw_half, dac_array, opamp, buffer and the firth_ladder top level, one block a file |
 | rtl/ | dac_ctrl and its d_cosim wrapper |
-| benches/ | ngspice decks of the benches, the controller drive and the generated stimulus |
+| benches/ | ngspice decks of the benches, the controller drive, the generated stimulus, the logic bench and reset test, and the long sweep's configuration |
 | layout/ | the klayout.db script that draws dac_array |
-| scripts/ | measurements that the benches' post steps run, the stimulus generator and the layout picture |
+| model/ | the Verilog-A model for OpenVAF |
+| flow/ | the OpenROAD flow script of dac_ctrl, its settings, constraints and final timing |
+| scripts/ | measurements that the benches' post steps run, the model, sweep and logic benches, the stimulus generator, the plots and the layout picture |
 | signoff/ | the two sign-off configurations, their locked limits and the open items |
 | tests/ | pytest cases and planted faults |
-| doc/ | design review table, design failure notes, the layout note and its picture |
+| doc/ | datasheet and its plots, design review table, design failure notes, the long sweep's record, the layout note and its picture |
