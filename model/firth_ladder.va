@@ -91,8 +91,8 @@ module firth_ladder(
     parameter real cubic = 0.0;                     // per V^3 of input about vmid
     parameter real vmid = 0.4;
     parameter real tau = 100e-9 from (0:inf);       // closed-loop pole
-    parameter real slew_rate = 2e6 from (0:inf);         // V/s
-    parameter real r_out = 1.0 from (0:inf);
+    parameter real slew_rate = 2e6 from (0:inf);    // V/s
+    parameter real r_out = 1e-3 from (0:inf);       // closed loop, so near zero
 
     real target;
 

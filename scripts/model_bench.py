@@ -148,7 +148,7 @@ def fit_core(time, signals, holds):
 
 def model_card(parameters, vdd):
     lines = [".model dac firth_ladder"]
-    values = dict(parameters, vth=vdd / 2, r_out=1e-3)
+    values = dict(parameters, vth=vdd / 2)
     lines += [f"+ {name}={value:.12g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
