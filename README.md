@@ -30,7 +30,9 @@ the Magic extraction of build/gds/dac_array.gds (capacitance only) with the op-a
 array" below. The stability bench runs the buffer alone, so its figures are schematic. signoff's own table calls
 these rows "on the schematic", because the op-amp is not drawn. Rows with mismatch ran fixed-seed samples at each
 locked corner (10 for the static bench, 5 for the model bench), and the other rows ran at the four corners tt,
-slow_cold, fast_hot and fs_hot (fs at 1.98 V and 85 C). doc/datasheet.md gives min, typical and max of each.
+slow_cold, fast_hot and fs_hot (fs at 1.98 V and 85 C). doc/datasheet.md gives min, typical and max of each. The
+CI run of commit 9f5dbe3, after the last change to code (CI's tool check and the model's default output
+resistance, which the bench sets anyway), printed the same figures for every row and fault in 1607 s.
 
 | Row | Limit | Worst figure | Corner | From |
 |---|---|---|---|---|
