@@ -139,9 +139,10 @@ def fit_core(time, signals, holds):
     rates = [measure.slew_rate(time, wave["v(out)"], edge, edge + stimulus.STEP_HOLD - MARGIN) for edge in slew[1:]]
     parameters["slew_rate"] = float(np.mean(rates))
 
-    walk = [(hold.code, hold.low, at("v(out)", stop)) for hold, (_, stop) in zip(holds, times) if hold.tag == "walk"]
-    high = [(code, level) for code, low, level in walk if low == stimulus.HIGH]
-    return parameters, np.array(high).T
+    walk = [(start, stop, hold.code, hold.low) for hold, (start, stop) in zip(holds, times)
+            if hold.tag == "walk" and hold.low == stimulus.HIGH]
+    codes, _, levels = measure.held_levels(time, wave["v(out)"], walk, before=MARGIN).T
+    return parameters, (codes, levels)
 
 
 # MODEL
@@ -228,13 +229,14 @@ def run(corner):
     folder.mkdir(parents=True, exist_ok=True)
 
     holds = stimulus.core_holds()
+    times = stimulus.hold_times(holds)
     run_ngspice(folder, "core.sp", core_deck(corner, holds), ["core.txt"])
     time, signals = measure.read_wave(folder / "core.txt", len(CORE_SIGNALS))
-    if time[-1] < stimulus.hold_times(holds)[-1][1] - MARGIN:
+    if time[-1] < times[-1][1] - MARGIN:
         raise BenchError(f"the core run stopped at {time[-1]:g} s")
     parameters, (walk_codes, walk_levels) = fit_core(time, signals, holds)
     reference_current = max(abs(np.interp(stop - MARGIN, time, signals[CORE_SIGNALS.index(source)]))
-                            for hold, (_, stop) in zip(holds, stimulus.hold_times(holds)) if hold.tag in ("buffer", "walk")
+                            for hold, (_, stop) in zip(holds, times) if hold.tag in ("buffer", "walk")
                             for source in ("i(vpos)", "i(vneg)"))
 
     card = f".param vdd={corner['vdd']} vrefp={corner['vrefp']} vrefn={corner['vrefn']}\n"

@@ -39,11 +39,9 @@ def run(corner):
                                  title="firth-ladder long sweep, every code of both ranges on the transistor core")
     model_bench.run_ngspice(folder, "sweep.sp", deck, ["sweep.txt"])
     time, (volts,) = measure.read_wave(folder / "sweep.txt", 1)
-    times = stimulus.hold_times(holds)
-    if time[-1] < times[-1][1] - model_bench.MARGIN:
-        raise model_bench.BenchError(f"the sweep stopped at {time[-1]:g} s")
-    levels = np.array([np.interp(stop - model_bench.MARGIN, time, volts)
-                       for hold, (_, stop) in zip(holds, times) if hold.tag == "sweep"])
+    steps = [(start, stop, hold.code, hold.low)
+             for hold, (start, stop) in zip(holds, stimulus.hold_times(holds)) if hold.tag == "sweep"]
+    levels = measure.held_levels(time, volts, steps, before=model_bench.MARGIN)[:, 2]
     np.savetxt(folder / "levels.txt", levels, fmt="%.10f", header="output at every code, high range then low range")
     return sweep_figures(levels)
 
