@@ -31,9 +31,9 @@ array" below. The stability bench runs the buffer alone, so its figures are sche
 these rows "on the schematic", because the op-amp is not drawn. Rows with mismatch ran fixed-seed samples at each
 locked corner (10 for the static bench, 5 for the model bench), and the other rows ran at the four corners tt,
 slow_cold, fast_hot and fs_hot (fs at 1.98 V and 85 C). doc/datasheet.md gives min, typical and max of each. The
-CI run of commit 9f5dbe3, after the last change to code (CI's tool check, and the model's output resistance moved
-from the bench's model card to the model's default at the same value), printed the same figures for every row and
-fault in 1607 s.
+CI runs of commit 9f5dbe3 (CI's tool check, and the model's output resistance moved from the bench's model card to
+the model's default at the same value) and of commit a32c14b (the benches' stimulus and level reading refactored
+onto shared helpers) printed the same figures for every row and fault, in 1607 s and 1409 s.
 
 | Row | Limit | Worst figure | Corner | From |
 |---|---|---|---|---|

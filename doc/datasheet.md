@@ -145,8 +145,8 @@ layout (`make picture`).
 ## VERIFICATION
 
 The configurations in signoff/ hold every row above that has a limit, and CI runs them on every landing. The CI run
-of commit b8128a2 ended in SIGNOFF PASS for both, in 1432 s on 8 cores, and the run of commit 9f5dbe3 gave the same
-figures. Both included the four planted faults, each caught:
+of commit b8128a2 ended in SIGNOFF PASS for both, in 1432 s on 8 cores, and the runs of commits 9f5dbe3 and a32c14b
+gave the same figures. Both included the four planted faults, each caught:
 
 | Fault | Caught by |
 |---|---|
