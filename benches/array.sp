@@ -25,7 +25,7 @@ xdut
 * The wire estimate of spice/firth_ladder.spice and the buffer with its pin load.
 rwire_sum sum sum_in 20
 cwire_sum sum_in 0 45f
-xbuffer sum_in out ibias vdd 0 buffer
+xbuffer sum_in out ibias vdd vdd 0 buffer
 rload out 0 10k
 cload out 0 20p
 

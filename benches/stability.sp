@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 rsum level sum {rsum}
 rwire sum inp {rwire}
 cwire inp vss {cwire}
-xamp inp inn out ibias vdd vss opamp
+xamp inp inn out ibias vdd vdd vss opamp
 vinj fb out dc 0 ac 0
 iinj vss out dc 0 ac 0
 xrf1 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
@@ -68,9 +68,9 @@ rwire_1v3 sum_1v3 in_1v3 {rwire}
 cwire_0v3 in_0v3 0 {cwire}
 cwire_0v8 in_0v8 0 {cwire}
 cwire_1v3 in_1v3 0 {cwire}
-xbuf_0v3 in_0v3 vout_0v3 ibias_step_0v3 vdd 0 buffer
-xbuf_0v8 in_0v8 vout_0v8 ibias_step_0v8 vdd 0 buffer
-xbuf_1v3 in_1v3 vout_1v3 ibias_step_1v3 vdd 0 buffer
+xbuf_0v3 in_0v3 vout_0v3 ibias_step_0v3 vdd vdd 0 buffer
+xbuf_0v8 in_0v8 vout_0v8 ibias_step_0v8 vdd vdd 0 buffer
+xbuf_1v3 in_1v3 vout_1v3 ibias_step_1v3 vdd vdd 0 buffer
 rload_0v3 vout_0v3 0 10k
 rload_0v8 vout_0v8 0 10k
 rload_1v3 vout_1v3 0 10k

@@ -97,15 +97,21 @@ def held_levels(time, volts, steps, before):
 
 # SETTLING
 
-def settle_time(time, volts, edge, tolerance, end=None):
+def settle_time(time, volts, edge, tolerance, swing, end=None):
     """Time from edge to the last exit of the wave from the band of +-tolerance around its final value.
 
-    The final value is the wave at end (default: its last sample). A wave that never leaves the band settles at once.
+    The final value is the wave at end (default: its last sample). The wave must move by at least swing (V) from the
+    edge to the end, so that a step that never came is not read as one that settled at once.
     """
     time, volts = np.asarray(time, float), np.asarray(volts, float)
     end = time[-1] if end is None else end
     if not time[0] <= edge < end <= time[-1]:
         raise MeasureError(f"the window {edge:g} to {end:g} s lies outside the wave, {time[0]:g} to {time[-1]:g} s")
+    if not swing > 0:
+        raise MeasureError(f"a swing of {swing:g} V gives no step to settle")
+    moved = abs(np.interp(end, time, volts) - np.interp(edge, time, volts))
+    if moved < swing:
+        raise MeasureError(f"the wave moves {moved:.4g} V from {edge:g} s, less than the {swing:.4g} V of its step")
     final = np.interp(end, time, volts)
     inside = (time >= edge) & (time <= end)
     t, error = time[inside], np.abs(volts[inside] - final) - tolerance
@@ -129,6 +135,18 @@ def excursion_above(time, volts, stop, level):
     if np.count_nonzero(before) < 2:
         raise MeasureError(f"fewer than two samples before {stop:g} s")
     return float(np.max(volts[before]) - level)
+
+
+def overshoot(time, volts, edge, end):
+    """Largest excursion of a step past its final value (the wave at end), in the direction of the step; 0 where
+    the wave never passes it."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if not time[0] <= edge < end <= time[-1]:
+        raise MeasureError(f"the window {edge:g} to {end:g} s lies outside the wave, {time[0]:g} to {time[-1]:g} s")
+    initial, final = np.interp(edge, time, volts), np.interp(end, time, volts)
+    inside = (time >= edge) & (time <= end)
+    past = (volts[inside] - final) * np.sign(final - initial)
+    return float(max(np.max(past), 0.0))
 
 
 def settled_level(time, volts, start, stop):

@@ -190,7 +190,7 @@ def _figure(rows, title, footnote, sharex=True):
 
 def step_response(runs):
     held = stimulus.steps(stimulus.SETTLE_WALK)
-    edges = {"rise": held[2], "fall": held[3]}
+    edges = {"rise": held[1], "fall": held[2]}
     waves = {}
     for corner in STEP_CORNERS:
         folder = runs.folder("settle", corner)

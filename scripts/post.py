@@ -34,11 +34,13 @@ def settle():
     folder, vrefp, vrefn = _corner()
     time, (volts,) = measure.read_wave(folder / "settle.txt", 1)
     tolerance = 0.5 * measure.lsb_high(vrefp, vrefn)
+    full_scale = measure.ideal(measure.CODES - 1, 0, vrefp, vrefn) - measure.ideal(0, 0, vrefp, vrefn)
     held = stimulus.steps(stimulus.SETTLE_WALK)
     figures = {}
     # The final value is read 10 ns before the next edge, because the last point of a run may fall just short of its end
-    for (start, stop, code, _), name in zip(held[2:], ("rise", "fall")):
-        figures[f"t_{name}_us"] = measure.settle_time(time, volts, start, tolerance, end=stop - 10e-9) * 1e6
+    for (start, stop, code, _), name in zip(held[1:], ("rise", "fall")):
+        figures[f"t_{name}_us"] = measure.settle_time(time, volts, start, tolerance, swing=0.9 * full_scale,
+                                                      end=stop - 10e-9) * 1e6
     figures["t_settle_us"] = max(figures.values())
     return figures
 
@@ -46,12 +48,22 @@ def settle():
 def function():
     folder, vrefp, vrefn = _corner()
     time, (volts,) = measure.read_wave(folder / "function.txt", 1)
-    held = stimulus.steps(stimulus.FUNCTION_WALK)
+    walk = stimulus.FUNCTION_WALK
+    held = stimulus.steps(walk)
     figures = measure.function_figures(time, volts, held, vrefp, vrefn, window=0.2e-6)
-    # The first step is the reset hold, and the supply ramps before it
-    powerup = measure.excursion_above(time, volts, held[0][1], figures["levels"][0])
+    lsb = measure.lsb_high(vrefp, vrefn)
+
+    # The output is judged against vss from the start of the supply ramp until en's edge, because reset means off
+    powerup = measure.excursion_above(time, volts, walk.wake, 0.0)
+
+    # Wake-up into the first code, against the level that it settles to
+    start, stop, code, low = held[0]
+    swing = measure.ideal(code, low, vrefp, vrefn)
+    wakeup = measure.settle_time(time, volts, start, 0.5 * lsb, end=stop - 10e-9, swing=0.9 * swing)
+    overshoot = measure.overshoot(time, volts, start, stop - 10e-9)
     return {"error_lsb": figures["error_lsb"], "error_code": figures["error_worst_code"],
-            "error_low": figures["error_worst_low"], "glitch_lsb": figures["glitch_lsb"], "powerup_mv": powerup * 1e3}
+            "error_low": figures["error_worst_low"], "glitch_lsb": figures["glitch_lsb"],
+            "powerup_peak_mv": powerup * 1e3, "wakeup_us": wakeup * 1e6, "wakeup_overshoot_lsb": overshoot / lsb}
 
 
 BENCHES = {"static": static, "settle": settle, "function": function}

@@ -19,37 +19,39 @@ HIGH, LOW = 0, 1
 
 @dataclasses.dataclass(frozen=True)
 class Walk:
-    codes: tuple           # (code, low) loaded at each update edge
+    codes: tuple           # (code, low) loaded at each update edge, the first one with en
     powered: float         # supply settled; reset is held from 0 s
     release: float         # reset released between clock edges
-    first_edge: float      # first update after reset
+    wake: float            # the edge that raises en and loads the first code
+    first_hold: float      # the first code's hold, which takes the wake-up
 
 
-# Every segment boundary from below, both ends of the high range, then range changes at 1023 and 512 both ways
-# and one where the level does not move (code 0)
+# A wake-up into full scale, every segment boundary from below, both ends of the high range, then range changes at
+# 1023 and 512 both ways and one where the level does not move (code 0). The first code is read 15 us after en's
+# edge, where the wake-up is allowed 10 us.
 FUNCTION_WALK = Walk(
-    tuple([(0, HIGH), (1, HIGH)] + [(code, HIGH) for k in range(1, 16) for code in (64 * k - 1, 64 * k)]
+    tuple([(1023, HIGH), (0, HIGH), (1, HIGH)] + [(code, HIGH) for k in range(1, 16) for code in (64 * k - 1, 64 * k)]
           + [(1023, HIGH), (1023, LOW), (1023, HIGH), (512, HIGH), (512, LOW), (512, HIGH),
              (0, HIGH), (0, LOW), (1, LOW)]),
-    powered=10e-6, release=21e-6, first_edge=25e-6)
+    powered=10e-6, release=21e-6, wake=25e-6, first_hold=15e-6)
 
 # The settling bench has no supply ramp, so it needs no more than one period of reset
-SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=1e-6, release=6e-6, first_edge=10e-6)
+SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=1e-6, release=3.5e-6, wake=5e-6, first_hold=10e-6)
 
 
 def edges(walk):
-    return [walk.first_edge + index * PERIOD for index in range(len(walk.codes))]
+    later = walk.wake + walk.first_hold
+    return [walk.wake] + [later + index * PERIOD for index in range(len(walk.codes) - 1)]
 
 
 def end_time(walk):
-    return walk.first_edge + len(walk.codes) * PERIOD
+    return walk.wake + walk.first_hold + (len(walk.codes) - 1) * PERIOD
 
 
 def steps(walk):
-    """(start, stop, code, low) of each held state, the reset state first."""
+    """(start, stop, code, low) of each held code, from en's edge on."""
     times = edges(walk) + [end_time(walk)]
-    held = [(walk.powered, walk.release, 0, HIGH)]
-    return held + [(times[index], times[index + 1], code, low) for index, (code, low) in enumerate(walk.codes)]
+    return [(times[index], times[index + 1], code, low) for index, (code, low) in enumerate(walk.codes)]
 
 
 def _pwl(points):
@@ -80,6 +82,7 @@ def inputs(walk):
     signals["rst_n"] = _levels([(walk.release, 1)], 0)
     # Inputs change half a period ahead of the edge that loads them
     presented = [(edge - PERIOD / 2, state) for edge, state in zip(edges(walk), walk.codes)]
+    signals["en"] = _levels([(walk.wake - PERIOD / 2, 1)], 0)
     signals["low_range"] = _levels([(time, low) for time, (_, low) in presented], 0)
     for bit in range(10):
         signals[f"code{bit}"] = _levels([(time, (code >> bit) & 1) for time, (code, _) in presented], 0)

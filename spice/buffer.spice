@@ -1,7 +1,7 @@
 .include opamp.spice
 
-.subckt buffer inp out ibias vdd vss
-xamp inp inn out ibias vdd vss opamp
+.subckt buffer inp out ibias on vdd vss
+xamp inp inn out ibias on vdd vss opamp
 
 * FEEDBACK, GAIN 2
 * Rf and Rg are eight separate units each, so that the gain rests on unit matching.

@@ -1,4 +1,4 @@
-.subckt opamp inp inn out ibias vdd vss
+.subckt opamp inp inn out ibias on vdd vss
 
 * BIAS
 * NMOS unit w=12 l=4 carries 5 uA, PMOS unit w=24 l=1 carries 5 uA
