@@ -55,5 +55,24 @@ let p_code512_low_mw = watts[4] * 1e3
 let p_code1023_low_mw = watts[5] * 1e3
 print p_code0_high_mw p_code512_high_mw p_code1023_high_mw p_code0_low_mw p_code512_low_mw p_code1023_low_mw
 print p_mw
+
+* OFF
+* The controller puts every select at 0 when off. The bias source still drives its 10 uA, to vss.
+let code = 0
+let low = 0
+source benches/setcode.ngs
+alter von dc = 0
+tran 10n 6u
+meas tran vdd_amps avg i(vsup) from=2u to=6u
+meas tran vrefp_amps avg i(vpos) from=2u to=6u
+meas tran vrefn_amps avg i(vneg) from=2u to=6u
+meas tran out_volts avg v(out) from=2u to=6u
+let off_vdd_na = -vdd_amps * 1e9
+let off_vrefp_na = -vrefp_amps * 1e9
+let off_vrefn_na = -vrefn_amps * 1e9
+let off_current_ua = (abs(vdd_amps) + abs(vrefp_amps) + abs(vrefn_amps)) * 1e6
+let off_out_mv = out_volts * 1e3
+print off_vdd_na off_vrefp_na off_vrefn_na off_out_mv
+print off_current_ua
 .endc
 .end

@@ -107,21 +107,22 @@ def test_settling_of_a_single_pole():
     time, volts = exponential(tau)
     tolerance = 0.5 * LSB
     expected = tau * math.log(1.0 / tolerance)
-    assert measure.settle_time(time, volts, 1e-6, tolerance) == pytest.approx(expected, rel=2e-3)
+    assert measure.settle_time(time, volts, 1e-6, tolerance, swing=0.9) == pytest.approx(expected, rel=2e-3)
 
 
 def test_settling_counts_from_the_given_edge():
     time, volts = exponential(100e-9)
-    early = measure.settle_time(time, volts, 1e-6, 0.5 * LSB)
-    late = measure.settle_time(time, volts, 1.2e-6, 0.5 * LSB)
+    early = measure.settle_time(time, volts, 1e-6, 0.5 * LSB, swing=0.9)
+    late = measure.settle_time(time, volts, 1.2e-6, 0.5 * LSB, swing=0.1)
     assert early - late == pytest.approx(0.2e-6, rel=1e-6)
 
 
 def test_settling_takes_the_last_exit_of_a_ring():
     time = np.linspace(0, 4e-6, 40001)
-    volts = 1.0 + np.where(time > 1e-6, 0.01 * np.exp(-(time - 1e-6) / 300e-9) * np.cos(2 * np.pi * 2e6 * (time - 1e-6)), 0.0)
+    volts = np.where(time > 1e-6, 1.0 + 0.01 * np.exp(-(time - 1e-6) / 300e-9) * np.cos(2 * np.pi * 2e6 * (time - 1e-6)),
+                     0.3)
     tolerance = 1e-3
-    settled = measure.settle_time(time, volts, 1e-6, tolerance)
+    settled = measure.settle_time(time, volts, 1e-6, tolerance, swing=0.6)
     after = time > 1e-6 + settled + 1e-9
     assert np.all(np.abs(volts[after] - volts[-1]) <= tolerance)
     # The first entry into the band comes near 0.125 us, the last exit after the peak at 0.5 us
@@ -131,13 +132,90 @@ def test_settling_takes_the_last_exit_of_a_ring():
 def test_settling_of_a_falling_step():
     tau = 80e-9
     time, volts = exponential(tau, start=1.3, stop=0.3)
-    assert measure.settle_time(time, volts, 1e-6, 0.5 * LSB) == pytest.approx(tau * math.log(1.0 / (0.5 * LSB)), rel=2e-3)
+    expected = tau * math.log(1.0 / (0.5 * LSB))
+    assert measure.settle_time(time, volts, 1e-6, 0.5 * LSB, swing=0.9) == pytest.approx(expected, rel=2e-3)
+
+
+def rise_and_fall(rise, fall):
+    """0.3 V to 1.3 V at 2 us and back at 6 us, each a ramp of the given length to the new level."""
+    time = np.linspace(0, 10e-6, 100001)
+    up = np.clip((time - 2e-6) / rise, 0, 1)
+    down = np.clip((time - 6e-6) / fall, 0, 1)
+    return time, 0.3 + 1.0 * up - 1.0 * down
+
+
+@pytest.mark.parametrize("rise, fall", [(0.8e-6, 0.5e-6), (0.5e-6, 0.8e-6)])
+def test_settling_of_rise_and_fall_in_either_order(rise, fall):
+    time, volts = rise_and_fall(rise, fall)
+    tolerance = 0.5 * LSB
+    up = measure.settle_time(time, volts, 2e-6, tolerance, swing=0.9, end=6e-6 - 10e-9)
+    down = measure.settle_time(time, volts, 6e-6, tolerance, swing=0.9, end=10e-6 - 10e-9)
+    # A ramp enters the band of its end level one band's share of the ramp early
+    assert up == pytest.approx(rise * (1 - tolerance), rel=1e-3)
+    assert down == pytest.approx(fall * (1 - tolerance), rel=1e-3)
+    assert max(up, down) == pytest.approx(0.8e-6 * (1 - tolerance), rel=1e-3)
+
+
+def test_flat_wave_does_not_settle():
+    time = np.linspace(0, 6e-6, 6001)
+    with pytest.raises(measure.MeasureError, match="moves"):
+        measure.settle_time(time, np.full_like(time, 0.3), 1e-6, 0.5 * LSB, swing=0.9)
+
+
+def test_step_short_of_its_swing_fails():
+    time, volts = exponential(100e-9, stop=0.8)
+    with pytest.raises(measure.MeasureError, match="moves"):
+        measure.settle_time(time, volts, 1e-6, 0.5 * LSB, swing=0.9)
+    assert measure.settle_time(time, volts, 1e-6, 0.5 * LSB, swing=0.45) > 0
+
+
+def test_settling_without_a_swing_fails():
+    time, volts = exponential(100e-9)
+    with pytest.raises(measure.MeasureError, match="swing"):
+        measure.settle_time(time, volts, 1e-6, 0.5 * LSB, swing=0.0)
 
 
 def test_settling_window_outside_the_wave_fails():
     time, volts = exponential(100e-9)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, volts, 7e-6, 0.5 * LSB)
+        measure.settle_time(time, volts, 7e-6, 0.5 * LSB, swing=0.9)
+
+
+# OVERSHOOT
+
+def ringing(peak, start=0.0, stop=1.3):
+    """A step from start to stop at 1 us whose first peak passes stop by peak (V) and dies out."""
+    time = np.linspace(0, 8e-6, 80001)
+    after = np.clip(time - 1e-6, 0, None)
+    damped = np.exp(-after / 0.3e-6) * np.cos(2 * np.pi * 1e6 * after)
+    volts = np.where(time < 1e-6, start, stop - (stop - start) * damped)
+    # Scale the ring so that its first peak past stop is the given one
+    first = np.max((volts - stop) * np.sign(stop - start))
+    return time, stop + (volts - stop) * peak / first
+
+
+def test_overshoot_of_a_rising_step():
+    time, volts = ringing(2e-3)
+    assert measure.overshoot(time, volts, 1e-6, 8e-6) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_overshoot_of_a_falling_step():
+    time, volts = ringing(1e-3, start=1.3, stop=0.3)
+    assert measure.overshoot(time, volts, 1e-6, 8e-6) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_undershoot_is_not_overshoot():
+    time, volts = exponential(100e-9)
+    assert measure.overshoot(time, volts, 1e-6, 6e-6 - 1e-9) == pytest.approx(0.0, abs=1e-9)
+    # The same wave seen as a fall from its end would be read wrongly if the sign were swapped
+    time, volts = exponential(100e-9, start=1.3, stop=0.3)
+    assert measure.overshoot(time, volts, 1e-6, 6e-6 - 1e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overshoot_window_outside_the_wave_fails():
+    time, volts = ringing(2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, volts, 1e-6, 9e-6)
 
 
 def test_read_wave_refuses_short_or_garbled(tmp_path):

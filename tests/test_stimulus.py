@@ -33,9 +33,26 @@ def test_each_edge_loads_its_code(walk):
 def test_reset_is_held_until_the_supply_is_up(walk):
     signals = stimulus.inputs(walk)
     assert level(signals["rst_n"], walk.powered) == 0
-    assert walk.powered < walk.release < walk.first_edge - stimulus.PERIOD / 2
+    assert walk.powered < walk.release < walk.wake - stimulus.PERIOD / 2
     # Released clear of the clock's edges
-    assert all(abs(walk.release - stimulus.PERIOD * k / 2) > 0.5e-6 for k in range(2 * int(walk.first_edge / stimulus.PERIOD) + 1))
+    assert all(abs(walk.release - stimulus.PERIOD * k / 2) > 0.5e-6 for k in range(2 * int(walk.wake / stimulus.PERIOD) + 1))
+
+
+@pytest.mark.parametrize("walk", list(stimulus.WALKS.values()))
+def test_en_rises_at_one_edge_after_reset(walk):
+    signals = stimulus.inputs(walk)
+    rising = [k * stimulus.PERIOD for k in range(1, int(stimulus.end_time(walk) / stimulus.PERIOD) + 1)]
+    loaded = [edge for edge in rising if level(signals["en"], edge) == 1]
+    assert loaded[0] == pytest.approx(walk.wake) and level(signals["rst_n"], walk.wake) == 1
+    assert all(level(signals["en"], edge) == 0 for edge in rising if edge < walk.wake - 1e-12)
+    assert all(level(signals["en"], edge) == 1 for edge in rising if edge > walk.wake)
+
+
+def test_function_walk_reads_its_first_code_after_the_wake_up():
+    start, stop, code, low = stimulus.steps(stimulus.FUNCTION_WALK)[0]
+    assert start == stimulus.FUNCTION_WALK.wake
+    assert stop - 0.2e-6 - start >= 10e-6
+    assert (code, low) == (1023, stimulus.HIGH)
 
 
 def test_function_walk_waits_for_the_supply_ramp():
@@ -53,9 +70,12 @@ def test_function_walk_covers_the_boundaries_and_range_changes():
 
 
 def test_steps_follow_the_edges():
-    steps = stimulus.steps(stimulus.SETTLE_WALK)
-    assert [step[2:] for step in steps] == [(0, 0)] + list(stimulus.SETTLE_WALK.codes)
-    assert steps[1][0] == stimulus.SETTLE_WALK.first_edge and steps[-1][1] == stimulus.end_time(stimulus.SETTLE_WALK)
+    walk = stimulus.SETTLE_WALK
+    steps = stimulus.steps(walk)
+    assert [step[2:] for step in steps] == list(walk.codes)
+    assert steps[0][0] == walk.wake and steps[1][0] == walk.wake + walk.first_hold
+    assert steps[2][0] - steps[1][0] == pytest.approx(stimulus.PERIOD)
+    assert steps[-1][1] == stimulus.end_time(walk)
 
 
 def test_post_fails_without_its_data(tmp_path, monkeypatch, capsys):
