@@ -40,8 +40,12 @@ picture: gds
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/gds/dac_array.gds doc/dac_array_layout.png
 
 # MAIN JOB: WHOLE CIRCUIT AT TYPICAL
-function: setup
-	signoff sim $(CONFIG) function --corner tt
+# The plot is drawn even when a row is missed, and make then fails with signoff's status.
+FUNCTION_PLOT := $(BUILD)/function
+function: setup gds
+	signoff sim $(CONFIG) function --corner tt; status=$$?; \
+	$(PYTHON) -m scripts.plots --run "make function at $(REVISION)" --out $(FUNCTION_PLOT) function_walk || exit 1; \
+	echo "plot of the run: $(FUNCTION_PLOT)/function_walk.png"; exit $$status
 
 # MODEL BENCH AT TYPICAL
 model: setup gds
@@ -65,6 +69,7 @@ flow:
 # DATASHEET PLOTS
 # One bench at a time and at most two runs at once. The plots read the run folders that these calls leave.
 plots: setup gds
+	signoff sim $(CONFIG) function --corner tt -j 1
 	signoff sim $(CONFIG) settle --corner tt,slow_cold,fast_hot -j 2
 	signoff sim $(CONFIG) stability --corner tt -j 1
 	signoff sim $(CONFIG) noise --corner tt -j 1
@@ -77,9 +82,14 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The array's configuration runs beside the models configuration, whose fault step leaves most cores idle. Its
+# output is printed when both have ended, and either verdict can fail the target.
 signoff: gds
-	signoff run $(ARRAY_CONFIG)
-	signoff run $(CONFIG)
+	signoff run $(ARRAY_CONFIG) > $(BUILD)/signoff_array.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG); models=$$?; \
+	wait $$array; array_status=$$?; \
+	cat $(BUILD)/signoff_array.log; \
+	test $$models -eq 0 && test $$array_status -eq 0
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 

@@ -40,20 +40,24 @@ def read_wave(path, signals):
 
 
 def read_figures(path):
-    """Figures printed as 'name = number', one a line; other lines are passed over."""
-    figures = {}
+    """Figures printed as 'name = number', one a line, from a file; other lines are passed over."""
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"{path}: {error}") from None
+    return read_figures_text(text, path)
+
+
+def read_figures_text(text, source="output"):
+    figures = {}
     for line in text.splitlines():
         if match := re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line):
             try:
                 figures[match[1]] = float(match[2])
             except ValueError:
-                raise MeasureError(f"{path}: '{line}' is not a number") from None
+                raise MeasureError(f"{source}: '{line}' is not a number") from None
     if not figures:
-        raise MeasureError(f"{path}: no figures")
+        raise MeasureError(f"{source}: no figures")
     return figures
 
 

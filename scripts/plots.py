@@ -329,8 +329,61 @@ def model_transfer(runs):
     return figure
 
 
+def function_walk(runs):
+    folder = runs.folder("function", "tt")
+    time, (volts,) = measure.read_wave(folder / "function.txt", 1)
+    figures = measure.read_figures(folder / "post.log")
+    vrefp, vrefn = runs.param("tt", "vrefp"), runs.param("tt", "vrefn")
+    lsb = measure.lsb_high(vrefp, vrefn)
+    walk = stimulus.FUNCTION_WALK
+    held = stimulus.steps(walk)
+    if time[-1] < held[-1][1] - 10e-9:
+        raise MeasureError(f"{folder / 'function.txt'}: ends at {time[-1]:g} s, before the walk")
+    for name in ("error_lsb", "powerup_peak_mv", "wakeup_us"):
+        if name not in figures:
+            raise MeasureError(f"{folder / 'post.log'}: no figure {name}")
+    source = runs.source("function", "tt")
+
+    # Ideal output: vss until en's edge, then each code's level
+    ideal_time = [0.0, walk.wake]
+    ideal_volts = [0.0, 0.0]
+    for start, stop, code, low in held:
+        level = measure.ideal(code, low, vrefp, vrefn)
+        ideal_time += [start, stop]
+        ideal_volts += [level, level]
+    ends = np.array([stop - 0.1e-6 for _, stop, _, _ in held])
+    errors = (np.interp(ends, time, volts) - [measure.ideal(code, low, vrefp, vrefn) for _, _, code, low in held]) / lsb
+
+    figure, axes = _figure((2, 1), f"Whole circuit from power-up through the code walk, tt ({source})",
+                           runs.footnote("function", ["tt"]))
+    top, bottom = axes[:, 0]
+    top.axvspan(0, walk.powered * 1e6, color="0.92", zorder=0, label="supply ramp, reset held")
+    top.axvspan(walk.powered * 1e6, walk.wake * 1e6, color="0.96", zorder=0, label="off")
+    top.plot(np.array(ideal_time) * 1e6, ideal_volts, color="0.3", linewidth=0.8, linestyle="--", label="ideal")
+    top.plot(time * 1e6, volts, color="tab:blue", linewidth=0.9,
+             label=f"output (wake-up {figures['wakeup_us']:.2f} us, peak while off {figures['powerup_peak_mv']:.1f} mV)")
+    for start, _, code, low in held:
+        if low:
+            top.axvspan(start * 1e6, (start + stimulus.PERIOD) * 1e6, color="tab:orange", alpha=0.08, zorder=0)
+    top.set_ylabel("output (V)", fontsize=7)
+    top.set_ylim(-0.05, 1.75)
+    top.legend(fontsize=6, loc="upper left", ncol=2)
+    limit = runs.limit("function_typical", "max")
+    bottom.plot(ends * 1e6, errors, "o", color="tab:blue", markersize=2.5,
+                label=f"error at the end of each hold, largest {figures['error_lsb']:.2f} LSB")
+    bottom.axhline(limit, color="tab:red", linewidth=0.7, linestyle="--", label=f"function_typical, {limit:g} LSB")
+    bottom.axhline(-limit, color="tab:red", linewidth=0.7, linestyle="--")
+    bottom.set_ylim(-1.5 * limit, 1.5 * limit)
+    bottom.set_ylabel("error (LSB)", fontsize=7)
+    bottom.set_xlabel("time (us); shaded orange: low range", fontsize=7)
+    bottom.set_xlim(0, time[-1] * 1e6)
+    bottom.legend(fontsize=6, loc="lower right")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
 PLOTS = {"step_response": step_response, "loop_gain": loop_gain, "noise_spectrum": noise_spectrum,
-         "model_transfer": model_transfer}
+         "model_transfer": model_transfer, "function_walk": function_walk}
 
 
 def main(argv=None):

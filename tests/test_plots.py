@@ -181,3 +181,36 @@ def test_model_run_of_another_sample_or_short_fails(tmp_path, capsys, header, le
                        "model_transfer"])
     assert code == 1
     assert not (tmp_path / "doc").exists()
+
+
+def function_run(build, end_early=False):
+    from tests.test_post import function_wave
+
+    folder = build / "firth_ladder.sim.function" / "spec" / "function" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n")
+    (folder / "cells.spice").write_text("* dac_array, extracted by Magic\n* opamp\n")
+    time, volts, steps = function_wave(wake_tau=0.4e-6, bump_mv=2.0)
+    if end_early:
+        keep = time < steps[-1][0]
+        time, volts = time[keep], volts[keep]
+    np.savetxt(folder / "function.txt", np.column_stack([time, volts]))
+    (folder / "post.log").write_text("error_lsb = 0.2\npowerup_peak_mv = 2\nwakeup_us = 3.8\n")
+    return folder
+
+
+def test_function_plot_is_written(tmp_path):
+    function_run(tmp_path / "build")
+    code = plots.main(["--run", "test run", "--build", str(tmp_path / "build"), "--out", str(tmp_path / "doc"),
+                       "function_walk"])
+    assert code == 0
+    assert (tmp_path / "doc" / "function_walk.png").stat().st_size > 1000
+
+
+def test_function_run_cut_short_writes_no_plot(tmp_path, capsys):
+    function_run(tmp_path / "build", end_early=True)
+    code = plots.main(["--run", "test run", "--build", str(tmp_path / "build"), "--out", str(tmp_path / "doc"),
+                       "function_walk"])
+    assert code == 1
+    assert "before the walk" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
