@@ -57,6 +57,14 @@ def icarus_unknowns(folder):
     compiled.unlink(missing_ok=True)
     run(["iverilog", "-g2012", "-s", "dac_ctrl_reset", "-o", compiled, RTL, RESET_TEST], folder / "icarus_build.log")
     output = run(["vvp", "-N", compiled], folder / "icarus_reset.log", cwd=folder)
+    return reset_unknowns(output)
+
+
+def reset_unknowns(output):
+    """Unknown output bits of the reset test, which must also have found every line at 0 where it must be off."""
+    set_lines = read_count(output, "set_lines")
+    if set_lines:
+        raise LogicError(f"{set_lines} output bits read 1 in the reset test where reset or en = 0 requires 0")
     return read_count(output, "unknowns")
 
 

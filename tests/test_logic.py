@@ -30,6 +30,23 @@ def test_repeated_count_fails():
         logic.read_count("failures = 0\nfailures = 0\n", "failures")
 
 
+# RESET TEST OUTPUT
+
+def test_reset_test_gives_its_unknown_count():
+    assert logic.reset_unknowns("2 unknown lines in reset at 7: x\nset_lines = 0\nunknowns = 2\n") == 2
+
+
+def test_set_line_in_reset_fails_even_without_unknowns():
+    with pytest.raises(logic.LogicError, match="3 output bits read 1"):
+        logic.reset_unknowns("set_lines = 3\nunknowns = 0\n")
+
+
+@pytest.mark.parametrize("text", ["unknowns = 0\n", "set_lines = x\nunknowns = 0\n", "set_lines = 0\n"])
+def test_reset_test_output_missing_a_count_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.reset_unknowns(text)
+
+
 # RUNNING TOOLS
 
 def test_output_of_a_clean_run_is_returned(tmp_path):

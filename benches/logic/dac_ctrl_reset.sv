@@ -4,34 +4,46 @@ module dac_ctrl_reset;
 
   localparam int HELD_CYCLES = 8;
   localparam int OPEN_CHANGES = 6;
-  localparam int KNOWN_CYCLES = 4;
-  localparam int SAMPLES = 1 + 3 * HELD_CYCLES + 1 + OPEN_CHANGES + 2 * KNOWN_CYCLES;
+  localparam int OFF_CYCLES = 2;
+  localparam int ON_CYCLES = 4;
+  localparam int SAMPLES = 1 + 3 * HELD_CYCLES + 1 + OPEN_CHANGES + 2 * OFF_CYCLES + 2 * ON_CYCLES;
 
   logic        clk;
   logic        rst_n;
+  logic        en;
   logic        low_range;
   logic [9:0]  code;
   logic [15:1] seg_a;
   logic [15:1] seg_b;
   logic [5:0]  bit_a;
   logic [5:0]  bit_b;
+  logic        on;
 
   integer seed = 1;
   int unknowns = 0;
+  int set_lines = 0;
   int samples = 0;
 
   dac_ctrl dut (.*);
 
-  task automatic sample(input string moment);
-    logic [41:0] lines;
-    int found;
-    lines = {seg_a, seg_b, bit_a, bit_b};
-    found = 0;
-    for (int i = 0; i < 42; i++)
-      if (lines[i] !== 1'b0 && lines[i] !== 1'b1) found++;
-    if (found > 0)
-      $display("%0d unknown lines %s at %0t: %b", found, moment, $time, lines);
-    unknowns += found;
+  // Unknown bits are counted in every sample. Where the controller must be off, a line at 1 is counted too.
+  task automatic sample(input string moment, input bit must_be_off);
+    logic [42:0] lines;
+    int unknown;
+    int set;
+    lines = {on, seg_a, seg_b, bit_a, bit_b};
+    unknown = 0;
+    set = 0;
+    for (int i = 0; i < 43; i++) begin
+      if (lines[i] !== 1'b0 && lines[i] !== 1'b1) unknown++;
+      else if (must_be_off && lines[i] === 1'b1) set++;
+    end
+    if (unknown > 0)
+      $display("%0d unknown lines %s at %0t: %b", unknown, moment, $time, lines);
+    if (set > 0)
+      $display("%0d lines set %s at %0t, where every line must be 0: %b", set, moment, $time, lines);
+    unknowns += unknown;
+    set_lines += set;
     samples++;
   endtask
 
@@ -39,6 +51,7 @@ module dac_ctrl_reset;
     // UNKNOWN INPUTS
     clk = 1'bx;
     rst_n = 1'bx;
+    en = 1'bx;
     low_range = 1'bx;
     code = 'x;
     #5;
@@ -46,42 +59,59 @@ module dac_ctrl_reset;
     // RESET HELD
     // The clock passes through x, so 0 to x and x to 1 give rising edges as well as 0 to 1.
     rst_n = 1'b0;
-    #1 sample("on assertion");
+    #1 sample("on assertion", 1);
     repeat (HELD_CYCLES) begin
       clk = 1'bx;
       code = $random(seed);
       low_range = 1'bx;
-      #2 sample("in reset");
+      en = $random(seed);
+      #2 sample("in reset", 1);
       clk = 1'b1;
       code = 'x;
       low_range = $random(seed);
-      #2 sample("in reset");
+      en = 1'bx;
+      #2 sample("in reset", 1);
       clk = 1'b0;
       code[4:0] = 'x;
-      #2 sample("in reset");
+      en = 1'b1;
+      #2 sample("in reset", 1);
     end
 
     // RELEASED, NO EDGE YET
     rst_n = 1'b1;
-    #1 sample("after release");
+    #1 sample("after release", 1);
     repeat (OPEN_CHANGES) begin
       code = $random(seed);
       code[9] = 1'bx;
       low_range = ($random(seed) % 2 == 0) ? 1'bx : 1'b1;
-      #2 sample("before the first edge");
+      en = ($random(seed) % 2 == 0) ? 1'bx : 1'b1;
+      #2 sample("before the first edge", 1);
     end
 
-    // FIRST EDGES WITH KNOWN INPUTS
-    repeat (KNOWN_CYCLES) begin
+    // FIRST EDGES WITH EN LOW
+    repeat (OFF_CYCLES) begin
       code = $random(seed);
       low_range = $random(seed);
+      en = 1'b0;
       #2 clk = 1'b1;
-      #1 sample("after an edge");
+      #1 sample("after an edge with en = 0", 1);
       #2 clk = 1'b0;
-      #1 sample("after an edge");
+      #1 sample("after an edge with en = 0", 1);
+    end
+
+    // EDGES WITH EN HIGH
+    repeat (ON_CYCLES) begin
+      code = $random(seed);
+      low_range = $random(seed);
+      en = 1'b1;
+      #2 clk = 1'b1;
+      #1 sample("after an edge with en = 1", 0);
+      #2 clk = 1'b0;
+      #1 sample("after an edge with en = 1", 0);
     end
 
     if (samples != SAMPLES) $fatal(1, "%0d samples of %0d", samples, SAMPLES);
+    $display("set_lines = %0d", set_lines);
     $display("unknowns = %0d", unknowns);
     $finish;
   end
