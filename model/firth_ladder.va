@@ -1,4 +1,4 @@
-// Behavioural model of firth-ladder: the array as its conductance network, the buffer as its static transfer, pole and slew.
+// Behavioural model of firth-ladder: the array as its conductance network, the buffer as its static transfer, pole, slew and power-down.
 `include "disciplines.vams"
 
 // Select on (1) or off (0), smooth so that the Newton solver sees a derivative
@@ -18,19 +18,19 @@ module firth_ladder(
     seg_a13, seg_a14, seg_a15, seg_b1, seg_b2, seg_b3, seg_b4, seg_b5, seg_b6, seg_b7, seg_b8, seg_b9,
     seg_b10, seg_b11, seg_b12, seg_b13, seg_b14, seg_b15, bit_a0, bit_a1, bit_a2, bit_a3, bit_a4, bit_a5,
     bit_b0, bit_b1, bit_b2, bit_b3, bit_b4, bit_b5,
-    vrefp, vrefn, out, vss);
+    vrefp, vrefn, on, out, vss);
 
     inout seg_a1, seg_a2, seg_a3, seg_a4, seg_a5, seg_a6, seg_a7, seg_a8, seg_a9, seg_a10, seg_a11, seg_a12,
     seg_a13, seg_a14, seg_a15, seg_b1, seg_b2, seg_b3, seg_b4, seg_b5, seg_b6, seg_b7, seg_b8, seg_b9,
     seg_b10, seg_b11, seg_b12, seg_b13, seg_b14, seg_b15, bit_a0, bit_a1, bit_a2, bit_a3, bit_a4, bit_a5,
     bit_b0, bit_b1, bit_b2, bit_b3, bit_b4, bit_b5;
-    inout vrefp, vrefn, out, vss;
+    inout vrefp, vrefn, on, out, vss;
     electrical seg_a1, seg_a2, seg_a3, seg_a4, seg_a5, seg_a6, seg_a7, seg_a8, seg_a9, seg_a10, seg_a11, seg_a12,
     seg_a13, seg_a14, seg_a15, seg_b1, seg_b2, seg_b3, seg_b4, seg_b5, seg_b6, seg_b7, seg_b8, seg_b9,
     seg_b10, seg_b11, seg_b12, seg_b13, seg_b14, seg_b15, bit_a0, bit_a1, bit_a2, bit_a3, bit_a4, bit_a5,
     bit_b0, bit_b1, bit_b2, bit_b3, bit_b4, bit_b5;
-    electrical vrefp, vrefn, out, vss;
-    electrical vp, vn, sum, lad0, lad1, lad2, lad3, lad4, held;
+    electrical vrefp, vrefn, on, out, vss;
+    electrical vp, vn, sum, lad0, lad1, lad2, lad3, lad4, held, ramp;
 
     // ARRAY
     `CONDUCTANCE(gp_seg_a1, 6.25e-6) `CONDUCTANCE(gn_seg_a1, 6.25e-6)
@@ -81,9 +81,11 @@ module firth_ladder(
     `CONDUCTANCE(g_series3, 12.5e-6)
     `CONDUCTANCE(g_series4, 12.5e-6)
     `CONDUCTANCE(g_term, 6.25e-6)
-    parameter real r_refp = 1.0 from (0:inf);
-    parameter real r_refn = 1.0 from (0:inf);
-    parameter real vth = 0.9;                       // select threshold
+    // The extracted array has no wire resistance, so its own series resistance to each reference pin is near zero.
+    // The source resistance of the references belongs to the deck around the model.
+    parameter real r_refp = 1e-3 from (0:inf);
+    parameter real r_refn = 1e-3 from (0:inf);
+    parameter real vth = 0.9;                       // threshold of the selects and of on
 
     // BUFFER
     parameter real offset = 0.0;
@@ -93,8 +95,10 @@ module firth_ladder(
     parameter real tau = 100e-9 from (0:inf);       // closed-loop pole
     parameter real slew_rate = 2e6 from (0:inf);    // V/s
     parameter real r_out = 1e-3 from (0:inf);       // closed loop, so near zero
+    parameter real r_off = 40e3 from (0:inf);       // feedback divider to vss while off
+    parameter real t_wake = 0.0 from [0:inf);       // on's rise to the start of the slew
 
-    real target;
+    real target, ramp_tau, threshold, enabled, awake;
 
     analog begin
         // REFERENCES
@@ -153,12 +157,25 @@ module firth_ladder(
         I(sum, lad4) <+ g_series4 * V(sum, lad4);
         I(vn, lad0) <+ g_term * V(vn, lad0);
 
+        // WAKE-UP
+        // The ramp node charges towards 1 V with ramp_tau while on is high and is cleared within 10 ns while it
+        // is low. The buffer wakes where the ramp passes the level it reaches t_wake after on's rise, so that the
+        // delay needs no event function. Its currents are scaled by 1 pF.
+        ramp_tau = max(t_wake, 1e-6);
+        threshold = 1.0 - exp(-t_wake / ramp_tau);
+        enabled = `ON(V(on, vss));
+        I(ramp, vss) <+ 1e-12 * ddt(V(ramp, vss));
+        I(ramp, vss) <+ -1e-12 * (enabled * (1.0 - V(ramp, vss)) / ramp_tau - (1.0 - enabled) * V(ramp, vss) / 10e-9);
+        awake = enabled * (0.5 + 0.5 * tanh(1e3 * (V(ramp, vss) - threshold)));
+
         // BUFFER
-        // The held node follows the static target at 1/tau for small steps and at most slew_rate for large ones.
-        // Its currents are scaled by 1 pF to keep them near the array's.
+        // Awake, the held node follows the static target at 1/tau for small steps and at most slew_rate for large
+        // ones, and drives the output. Asleep, it follows the output, which r_off holds towards vss, so that the
+        // wake-up slews from there. Its currents are scaled by 1 pF to keep them near the array's.
         target = offset + gain * V(sum, vss) + cubic * pow(V(sum, vss) - vmid, 3);
         I(held, vss) <+ 1e-12 * ddt(V(held, vss));
-        I(held, vss) <+ -1e-12 * slew_rate * tanh((target - V(held, vss)) / (slew_rate * tau));
-        I(out, vss) <+ (V(out, vss) - V(held, vss)) / r_out;
+        I(held, vss) <+ -1e-12 * awake * slew_rate * tanh((target - V(held, vss)) / (slew_rate * tau));
+        I(held, vss) <+ -1e-12 * (1.0 - awake) * (V(out, vss) - V(held, vss)) / 10e-9;
+        I(out, vss) <+ awake * (V(out, vss) - V(held, vss)) / r_out + (1.0 - awake) * V(out, vss) / r_off;
     end
 endmodule

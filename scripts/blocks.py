@@ -22,6 +22,9 @@ SCALE = np.array([1e-6] * (len(UNKNOWNS) - 2) + [1e-9, 1e-9])
 # leave about 1e-4 at slow_cold, spread over every pattern.
 FIT_RESIDUAL = 5e-4
 
+# Largest residual of the buffer's cubic fit, in LSB
+BUFFER_RESIDUAL = 0.02
+
 
 def target(half):
     """Node that a half's unit resistor joins: sum for a segment and for bit 5, else its ladder node."""
@@ -100,19 +103,71 @@ def fit_array(patterns):
     return values
 
 
-def source_resistance(source, pin, current):
-    """Resistance from a reference source to the array's pin, by least squares over every sample."""
-    drop, current = np.asarray(source, float) - np.asarray(pin, float), np.asarray(current, float)
-    if np.sum(current**2) == 0:
-        raise MeasureError("no reference current flowed")
-    return float(np.sum(drop * current) / np.sum(current**2))
-
-
-def fit_buffer(inputs, outputs, middle):
-    """Offset, gain and cubic term of out = offset + gain * in + cubic * (in - middle)^3."""
+def fit_buffer(inputs, outputs, middle, lsb):
+    """Offset, gain and cubic term of out = offset + gain * in + cubic * (in - middle)^3, and the largest residual
+    in LSB, which must stay within BUFFER_RESIDUAL."""
     inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
-    if len(inputs) < 4 or len(inputs) != len(outputs):
-        raise MeasureError(f"the buffer fit needs at least four pairs, it has {len(inputs)} inputs and {len(outputs)} outputs")
+    if len(inputs) < 5 or len(inputs) != len(outputs):
+        raise MeasureError(f"the buffer fit needs at least five pairs, it has {len(inputs)} inputs and {len(outputs)} outputs")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(outputs)) or not lsb > 0:
+        raise MeasureError("the buffer fit was given a value that is not a number, or no LSB")
     basis = np.column_stack([np.ones_like(inputs), inputs, (inputs - middle) ** 3])
     (offset, gain, cubic), *_ = np.linalg.lstsq(basis, outputs, rcond=None)
-    return {"offset": float(offset), "gain": float(gain), "cubic": float(cubic), "vmid": float(middle)}
+    residual = float(np.max(np.abs(basis @ (offset, gain, cubic) - outputs)) / lsb)
+    if residual > BUFFER_RESIDUAL:
+        raise MeasureError(f"the buffer's transfer leaves {residual:.3f} LSB from its cubic fit")
+    return {"offset": float(offset), "gain": float(gain), "cubic": float(cubic), "vmid": float(middle)}, residual
+
+
+# BUFFER DYNAMICS
+# The model's held node obeys dv/dt = S tanh(u / (S tau)) with u the distance to its target, so
+# sinh(u / (S tau)) falls as exp(-t / tau), and the time between two distances has a closed form.
+
+def _log_sinh(x):
+    x = np.asarray(x, float)
+    return np.where(x > 20, x - np.log(2), np.log(np.sinh(np.minimum(x, 20))))
+
+
+def model_step_time(start, stop, tau, slew):
+    """Time that the model's buffer takes to close its distance to the target from start to stop (V)."""
+    scale = slew * tau
+    return float(tau * (_log_sinh(abs(start) / scale) - _log_sinh(abs(stop) / scale)))
+
+
+def _bisect(function, low, high, count=200):
+    """Root of an increasing function between low and high, on a logarithmic scale."""
+    if not function(low) < 0 < function(high):
+        raise MeasureError("no card value reproduces the measured step")
+    for _ in range(count):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return float(np.sqrt(low * high))
+
+
+def fit_dynamics(pole_tau, pole_swing, slope, slew_swing):
+    """Card values of tau and slew_rate with which the model reproduces a small step's 10 % to 90 % time (as
+    pole_tau, that time over ln 9) and a large step's mean slope from 20 % to 80 % (V/s).
+
+    The tanh limiter softens the knee, so the model slews below its card value on a large step and a little slower
+    than tau on a small one."""
+    if not (pole_tau > 0 and slope > 0 and pole_swing != 0 and slew_swing != 0):
+        raise MeasureError(f"a buffer step with tau {pole_tau:g} s, slope {slope:g} V/s or no swing")
+    pole_swing, slew_swing = abs(pole_swing), abs(slew_swing)
+    tau = pole_tau
+    for _ in range(50):
+        slew = _bisect(lambda rate: 0.6 * slew_swing / model_step_time(0.8 * slew_swing, 0.2 * slew_swing, tau, rate)
+                       - slope, slope, 1e3 * slope)
+        previous, tau = tau, _bisect(lambda value: model_step_time(0.9 * pole_swing, 0.1 * pole_swing, value, slew)
+                                     - pole_tau * np.log(9), 0.1 * pole_tau, 10 * pole_tau)
+        if abs(tau - previous) < 1e-9 * tau:
+            return {"tau": tau, "slew_rate": slew}
+    raise MeasureError("the fit of tau and slew rate did not converge")
+
+
+def fit_wake(settle, swing, tolerance, tau, slew):
+    """Wake-up delay that gives the model the measured time from on's rise to within tolerance of the final level,
+    with the model starting from its off level swing (V) away. Zero where the measured wake-up is no slower than the
+    model's own slew and pole."""
+    if not settle >= 0 or not tolerance > 0:
+        raise MeasureError(f"a wake-up of {settle:g} s, or a tolerance of {tolerance:g} V")
+    return max(0.0, settle - model_step_time(swing, tolerance, tau, slew))

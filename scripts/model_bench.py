@@ -22,11 +22,18 @@ SINE_UPDATES = 200         # 200 kS/s
 SINE_PERIODS = 3           # the first one settles, the other two are analysed
 SINE_BAND = 100e3          # up to half the update rate
 
+WAKE_TOLERANCE = 0.5       # LSB, as in the wake-up row
+WAKE_SWING = 0.5           # V, the least that a wake-up into full scale moves
+
 PORTS = ([f"seg_a{k}" for k in range(1, 16)] + [f"seg_b{k}" for k in range(1, 16)]
          + [f"bit_a{j}" for j in range(6)] + [f"bit_b{j}" for j in range(6)])
 
-CORE_SIGNALS = (["v(out)", "v(vrefp)", "v(vrefn)", "v(refp_source)", "v(refn_source)", "i(vpos)", "i(vneg)",
-                 "v(xdut.sum)"] + [f"v(xdut.xarray.{node})" for node in blocks.LADDER])
+CORE_SIGNALS = (["v(out)", "v(vrefp)", "v(vrefn)", "i(vpos)", "i(vneg)", "v(xdut.sum)"]
+                + [f"v(xdut.xarray.{node})" for node in blocks.LADDER])
+
+# Every deck feeds each reference through 1 Ohm, the largest source resistance that the IP allows
+REFERENCES = ["vpos refp_source 0 {vrefp}", "rpos refp_source vrefp 1",
+              "vneg refn_source 0 {vrefn}", "rneg refn_source vrefn 1"]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -82,13 +89,10 @@ def core_deck(corner, holds, signals=CORE_SIGNALS, output="core.txt",
         _cell_text("buffer.spice"),
         _cell_text("firth_ladder.spice"),
         stimulus.holds_include_text(holds, "core"),
+        stimulus.on_include_text(holds),
         "vsup vdd 0 {vdd}",
-        "vpos refp_source 0 {vrefp}",
-        "rpos refp_source vrefp 1",
-        "vneg refn_source 0 {vrefn}",
-        "rneg refn_source vrefn 1",
+        *REFERENCES,
         "ibias 0 ibias {ibias}",
-        "von on 0 {vdd}",
         "xdut " + " ".join(PORTS) + " vrefp vrefn ibias on out vdd 0 firth_ladder",
         "rload out 0 10k",
         "cload out 0 20p",
@@ -105,9 +109,45 @@ def core_deck(corner, holds, signals=CORE_SIGNALS, output="core.txt",
     return "\n".join(lines) + "\n"
 
 
-def fit_core(time, signals, holds):
-    """Model parameters from the core run, and the transistor levels of the static walk's high range as
-    (codes, levels). The switches' leakage is fitted with the conductances and left out of the model."""
+def held_rows(time, volts, holds, tag):
+    """Rows of (code, low, level) of the holds with a tag, read MARGIN before each ends."""
+    steps = [(start, stop, hold.code, hold.low) for hold, (start, stop) in zip(holds, stimulus.hold_times(holds))
+             if hold.tag == tag]
+    if not steps:
+        raise BenchError(f"the run has no {tag} holds")
+    return measure.held_levels(time, volts, steps, before=MARGIN)
+
+
+def buffer_steps(time, volts, holds, lsb):
+    """The output's small step (pole), full-scale steps (slew), level with on low (off) and wake-up (wake): the
+    pole's tau and swing, the mean slope and swing of the slew steps after the first, the off level, and the time
+    from on's rise to within WAKE_TOLERANCE of the level at the end of the wake-up hold, with that level."""
+    spans = {}
+    for hold, (start, stop) in zip(holds, stimulus.hold_times(holds)):
+        spans.setdefault(hold.tag, []).append((start, stop - MARGIN))
+    if len(spans.get("pole", ())) != 2 or len(spans.get("slew", ())) < 2 or "off" not in spans or "wake" not in spans:
+        raise BenchError("the run lacks its pole, slew, off or wake-up holds")
+
+    def level(moment):
+        return float(np.interp(moment, time, volts))
+
+    (pole_start, pole_stop), (off_start, off_stop), (wake_start, wake_stop) = (
+        spans["pole"][1], spans["off"][0], spans["wake"][0])
+    slews = spans["slew"][1:]
+    return {
+        "pole_tau": measure.pole_tau(time, volts, pole_start, pole_stop),
+        "pole_swing": level(pole_stop) - level(pole_start),
+        "slope": float(np.mean([measure.slew_rate(time, volts, start, stop) for start, stop in slews])),
+        "slew_swing": float(np.mean([abs(level(stop) - level(start)) for start, stop in slews])),
+        "off_level": level(off_stop),
+        "wake": measure.settle_time(time, volts, wake_start, WAKE_TOLERANCE * lsb, WAKE_SWING, end=wake_stop),
+        "wake_level": level(wake_stop),
+    }
+
+
+def fit_core(time, signals, holds, lsb):
+    """Model parameters from the core run, the transistor levels of its walk as rows of (code, low, level), and the
+    core's own figures. The switches' leakage is fitted with the conductances and left out of the model."""
     wave = dict(zip(CORE_SIGNALS, signals))
     times = stimulus.hold_times(holds)
 
@@ -126,24 +166,21 @@ def fit_core(time, signals, holds):
     for name in ("leak_p", "leak_n"):
         parameters.pop(name)
 
-    parameters["r_refp"] = blocks.source_resistance(wave["v(refp_source)"], wave["v(vrefp)"], -wave["i(vpos)"])
-    parameters["r_refn"] = blocks.source_resistance(wave["v(refn_source)"], wave["v(vrefn)"], -wave["i(vneg)"])
+    # The walk's levels in both ranges give the buffer's static transfer
+    walk = held_rows(time, wave["v(out)"], holds, "walk")
+    inputs = held_rows(time, wave["v(xdut.sum)"], holds, "walk")[:, 2]
+    buffer, residual = blocks.fit_buffer(inputs, walk[:, 2], 0.5 * (inputs.min() + inputs.max()), lsb)
+    parameters.update(buffer)
 
-    buffered = [(at("v(xdut.sum)", stop), at("v(out)", stop))
-                for hold, (_, stop) in zip(holds, times) if hold.tag == "buffer"]
-    inputs, outputs = np.array(buffered).T
-    parameters.update(blocks.fit_buffer(inputs, outputs, middle=0.5 * (inputs.min() + inputs.max())))
-
-    pole = [start for hold, (start, _) in zip(holds, times) if hold.tag == "pole"]
-    parameters["tau"] = measure.pole_tau(time, wave["v(out)"], pole[1], pole[1] + stimulus.STEP_HOLD - MARGIN)
-    slew = [start for hold, (start, _) in zip(holds, times) if hold.tag == "slew"]
-    rates = [measure.slew_rate(time, wave["v(out)"], edge, edge + stimulus.STEP_HOLD - MARGIN) for edge in slew[1:]]
-    parameters["slew_rate"] = float(np.mean(rates))
-
-    walk = [(start, stop, hold.code, hold.low) for hold, (start, stop) in zip(holds, times)
-            if hold.tag == "walk" and hold.low == stimulus.HIGH]
-    codes, _, levels = measure.held_levels(time, wave["v(out)"], walk, before=MARGIN).T
-    return parameters, (codes, levels)
+    steps = buffer_steps(time, wave["v(out)"], holds, lsb)
+    parameters.update(blocks.fit_dynamics(steps["pole_tau"], steps["pole_swing"], steps["slope"], steps["slew_swing"]))
+    # The model sleeps at 0 V, because r_off and the load both go to vss
+    parameters["t_wake"] = blocks.fit_wake(steps["wake"], steps["wake_level"], WAKE_TOLERANCE * lsb,
+                                           parameters["tau"], parameters["slew_rate"])
+    figures = {"buffer_residual_lsb": residual, "buffer_tau_ns": steps["pole_tau"] * 1e9,
+               "buffer_slew_v_per_us": steps["slope"] * 1e-6, "off_level_mv": steps["off_level"] * 1e3,
+               "wake_us": steps["wake"] * 1e6}
+    return parameters, walk, figures
 
 
 # MODEL
@@ -156,7 +193,7 @@ def model_card(parameters, vdd):
 
 
 def _model_instance():
-    return "ndut " + " ".join(PORTS) + " vrefp vrefn out 0 dac"
+    return "ndut " + " ".join(PORTS) + " vrefp vrefn on out 0 dac"
 
 
 def static_model_deck():
@@ -166,8 +203,8 @@ def static_model_deck():
         "firth-ladder model, every code of both ranges",
         ".include model_card.inc",
         "vsup vdd 0 {vdd}",
-        "vpos vrefp 0 {vrefp}",
-        "vneg vrefn 0 {vrefn}",
+        *REFERENCES,
+        "von on 0 {vdd}",
         "vcode code 0 0",
         f"blow low 0 v=(v(code) > {measure.CODES - 0.5} ? 1 : 0)",
         f"bwithin within 0 v=v(code) - {measure.CODES}*v(low)",
@@ -208,8 +245,8 @@ def sine_model_deck(low):
         ".include model_card.inc",
         stimulus.holds_include_text(holds, "sine"),
         "vsup vdd 0 {vdd}",
-        "vpos vrefp 0 {vrefp}",
-        "vneg vrefn 0 {vrefn}",
+        *REFERENCES,
+        "von on 0 {vdd}",
         _model_instance(),
         "rload out 0 10k",
         "cload out 0 20p",
@@ -225,9 +262,150 @@ def sine_model_deck(low):
     return "\n".join(lines) + "\n", f"{name}.txt"
 
 
+def step_holds():
+    """The core run's pole, slew, off and wake-up holds, in their order."""
+    return [hold for hold in stimulus.core_holds() if hold.tag in ("pole", "slew", "off", "wake")]
+
+
+def step_model_deck(holds):
+    lines = [
+        "firth-ladder model, the buffer steps and the wake-up of the core run",
+        ".include model_card.inc",
+        stimulus.holds_include_text(holds, "steps"),
+        stimulus.on_include_text(holds),
+        "vsup vdd 0 {vdd}",
+        *REFERENCES,
+        _model_instance(),
+        "rload out 0 10k",
+        "cload out 0 20p",
+        ".tran 2n {steps_end} 0 2n",
+        ".control",
+        "pre_osdi firth_ladder.osdi",
+        "set wr_singlescale",
+        "run",
+        "wrdata model_steps.txt v(out)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# SPECTRUM
+
+def _grid(start, periods, frequency, points_per_period):
+    return start + np.arange(periods * points_per_period) / (frequency * points_per_period)
+
+
+def _orders(samples, periods, frequency, band):
+    """Complex amplitudes of the fundamental and every harmonic up to band (Hz) of whole periods on the grid."""
+    orders = int(band / frequency)
+    if orders < 2 or 2 * orders * periods >= len(samples):
+        raise measure.MeasureError(f"a band of {band:g} Hz holds no harmonic at {len(samples) // periods} points a period")
+    return np.fft.rfft(samples)[periods * np.arange(1, orders + 1)]
+
+
+def harmonics(time, volts, start, periods, frequency, band, points_per_period=4000):
+    """Complex amplitudes of the fundamental and of every harmonic up to band (Hz), over whole periods from start."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    stop = start + periods / frequency
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise measure.MeasureError(f"the window {start:g} to {stop:g} s lies outside the wave")
+    grid = _grid(start, periods, frequency, points_per_period)
+    return _orders(np.interp(grid, time, volts), periods, frequency, band)
+
+
+def held_samples(levels, update, start, periods, frequency, points_per_period=4000):
+    """A zero-order hold that takes levels[k] from k * update on, sampled on the spectrum's grid."""
+    grid = _grid(start, periods, frequency, points_per_period)
+    # Rounding first puts a sample that lies on an update edge after it, whatever the floating-point error
+    index = np.floor(np.round(grid / update, 6)).astype(int)
+    if index[0] < 0 or index[-1] >= len(levels):
+        raise measure.MeasureError(f"{len(levels)} held levels do not cover the window")
+    return np.asarray(levels, float)[index]
+
+
+def sfdr_added_db(time, volts, ideal_levels, update, start, periods, frequency, band):
+    """The fundamental against the largest harmonic that a wave adds to ideal held levels, and that harmonic's
+    order. Each harmonic of the ideal hold is first scaled by the fundamental's gain and delayed by its phase, so
+    that the codes' own quantization spurs cancel."""
+    measured = harmonics(time, volts, start, periods, frequency, band)
+    ideal = _orders(held_samples(ideal_levels, update, start, periods, frequency), periods, frequency, band)
+    if abs(ideal[0]) == 0 or not np.all(np.isfinite(measured)):
+        raise measure.MeasureError("ideal levels without a fundamental, or a wave with a value that is not a number")
+    response = measured[0] / ideal[0]
+    if abs(response) < 1e-3:
+        raise measure.MeasureError(f"the wave carries {abs(response):.2g} of the ideal fundamental")
+    orders = np.arange(1, len(measured) + 1)
+    added = np.abs(measured - abs(response) * np.exp(1j * np.angle(response) * orders) * ideal)[1:]
+    worst = int(np.argmax(added))
+    return float(20 * np.log10(abs(measured[0]) / added[worst])), int(orders[worst + 1])
+
+
+def ideal_sfdr_db(vrefp=0.65, vrefn=0.15):
+    """SFDR and largest spur's order of the ideal held codes of the specified sine, high range."""
+    update = 1 / (SINE_FREQUENCY * SINE_UPDATES)
+    samples = held_samples(measure.ideal(sine_codes(), stimulus.HIGH, vrefp, vrefn), update, 1 / SINE_FREQUENCY,
+                           SINE_PERIODS - 1, SINE_FREQUENCY)
+    amplitudes = np.abs(_orders(samples, SINE_PERIODS - 1, SINE_FREQUENCY, SINE_BAND))
+    worst = int(np.argmax(amplitudes[1:])) + 1
+    return float(20 * np.log10(amplitudes[0] / amplitudes[worst])), worst + 1
+
+
+def range_figures(name, high, low):
+    """Figures of both ranges and the worse of the two, which is the lower."""
+    return {f"{name}_high_db": high, f"{name}_low_db": low, f"{name}_db": min(high, low)}
+
+
+# AGREEMENT WITH THE CORE
+
+def match_lsb(model_levels, codes, levels):
+    """measure.match_lsb for one range, refusing any value that is not finite."""
+    for name, values in (("model", model_levels), ("transistor", levels), ("code", codes)):
+        if not np.all(np.isfinite(np.asarray(values, float))):
+            raise measure.MeasureError(f"a {name} value is not finite")
+    return measure.match_lsb(model_levels, codes, levels)
+
+
+def span_ratio(levels):
+    """Low-range span over high-range span from rows of (code, low, level), each span from code 0 to code 1023."""
+    found = {(int(code), int(low)): level for code, low, level in levels}
+    ends = [(0, stimulus.HIGH), (measure.CODES - 1, stimulus.HIGH), (0, stimulus.LOW), (measure.CODES - 1, stimulus.LOW)]
+    if missing := [end for end in ends if end not in found]:
+        raise measure.MeasureError(f"no level at code and range {missing}")
+    values = [found[end] for end in ends]
+    if not np.all(np.isfinite(values)) or values[1] <= values[0]:
+        raise measure.MeasureError("the high range's ends are not finite or do not rise")
+    return float((values[3] - values[2]) / (values[1] - values[0]))
+
+
+def agreement(model_levels, walk, lsb):
+    """The model's transfer (2048 levels) against the core's walk: endpoint-fit INL difference in each range's own
+    LSB, the span ratios and their difference, and the largest level difference in LSB."""
+    model_levels = np.asarray(model_levels, float)
+    if model_levels.shape != (2 * measure.CODES,):
+        raise measure.MeasureError(f"{model_levels.size} model levels, where both ranges need {2 * measure.CODES}")
+    codes, lows = walk[:, 0].astype(int), walk[:, 1].astype(int)
+    figures = {}
+    for name, low in (("match_lsb", stimulus.HIGH), ("match_low_lsb", stimulus.LOW)):
+        chosen = lows == low
+        figures[name] = match_lsb(model_levels[low * measure.CODES:(low + 1) * measure.CODES], codes[chosen],
+                                  walk[chosen, 2])
+    model_rows = np.column_stack([np.arange(2 * measure.CODES) % measure.CODES,
+                                  np.arange(2 * measure.CODES) // measure.CODES, model_levels])
+    figures["span_ratio_core"] = span_ratio(walk)
+    figures["span_ratio_model"] = span_ratio(model_rows)
+    figures["span_ratio_error"] = figures["span_ratio_model"] - figures["span_ratio_core"]
+    errors = np.abs(model_levels[codes + lows * measure.CODES] - walk[:, 2]) / lsb
+    figures["level_error_lsb"] = float(np.max(errors))
+    figures["level_error_code"] = int(codes[np.argmax(errors)])
+    figures["level_error_low"] = int(lows[np.argmax(errors)])
+    return figures
+
+
 def run(corner):
     folder = pathlib.Path(corner["dir"])
     folder.mkdir(parents=True, exist_ok=True)
+    lsb = measure.lsb_high(corner["vrefp"], corner["vrefn"])
 
     holds = stimulus.core_holds()
     times = stimulus.hold_times(holds)
@@ -235,9 +413,8 @@ def run(corner):
     time, signals = measure.read_wave(folder / "core.txt", len(CORE_SIGNALS))
     if time[-1] < times[-1][1] - MARGIN:
         raise BenchError(f"the core run stopped at {time[-1]:g} s")
-    parameters, (walk_codes, walk_levels) = fit_core(time, signals, holds)
-    reference_current = max(abs(np.interp(stop - MARGIN, time, signals[CORE_SIGNALS.index(source)]))
-                            for hold, (_, stop) in zip(holds, times) if hold.tag in ("buffer", "walk")
+    parameters, walk, core_figures = fit_core(time, signals, holds, lsb)
+    reference_current = max(np.max(np.abs(held_rows(time, signals[CORE_SIGNALS.index(source)], holds, "walk")[:, 2]))
                             for source in ("i(vpos)", "i(vneg)"))
 
     card = f".param vdd={corner['vdd']} vrefp={corner['vrefp']} vrefn={corner['vrefn']}\n"
@@ -247,25 +424,43 @@ def run(corner):
     if compiled.returncode != 0 or not (folder / "firth_ladder.osdi").is_file():
         raise BenchError(f"openvaf failed: {compiled.stdout[-400:]} {compiled.stderr[-400:]}")
 
+    # STATIC TRANSFER
     run_ngspice(folder, "model_dc.sp", static_model_deck(), ["model_dc.txt"])
     codes, (levels,) = measure.read_wave(folder / "model_dc.txt", 1)
     if not np.array_equal(codes, np.arange(2 * measure.CODES)):
         raise BenchError("the model's DC sweep did not visit every code once")
     figures = measure.transfer_figures(levels)
-    figures["match_lsb"] = measure.match_lsb(levels[:measure.CODES], walk_codes, walk_levels)
+    figures.update(agreement(levels, walk, lsb))
 
+    # SINE
+    sfdr, added = {}, {}
+    update = 1 / (SINE_FREQUENCY * SINE_UPDATES)
+    window = {"start": 1 / SINE_FREQUENCY, "periods": SINE_PERIODS - 1, "frequency": SINE_FREQUENCY, "band": SINE_BAND}
     for low in (stimulus.HIGH, stimulus.LOW):
         text, output = sine_model_deck(low)
         run_ngspice(folder, output.replace(".txt", ".sp"), text, [output])
         time, (volts,) = measure.read_wave(folder / output, 1)
-        figures[f"sfdr_{'low' if low else 'high'}_db"] = measure.sfdr_db(
-            time, volts, start=1 / SINE_FREQUENCY, periods=SINE_PERIODS - 1, frequency=SINE_FREQUENCY, band=SINE_BAND)
-    figures["sfdr_db"] = min(figures["sfdr_high_db"], figures["sfdr_low_db"])
+        sfdr[low] = measure.sfdr_db(time, volts, **window)
+        ideal_levels = measure.ideal(sine_codes(), low, corner["vrefp"], corner["vrefn"])
+        added[low], _ = sfdr_added_db(time, volts, ideal_levels, update, **window)
+    figures.update(range_figures("sfdr", sfdr[stimulus.HIGH], sfdr[stimulus.LOW]))
+    figures.update(range_figures("sfdr_added", added[stimulus.HIGH], added[stimulus.LOW]))
 
-    figures.update({"buffer_gain": parameters["gain"], "buffer_offset_mv": parameters["offset"] * 1e3,
-                    "buffer_tau_ns": parameters["tau"] * 1e9, "buffer_slew_v_per_us": parameters["slew_rate"] * 1e-6,
-                    "r_refp_ohm": parameters["r_refp"], "r_refn_ohm": parameters["r_refn"],
-                    "iref_max_ua": reference_current * 1e6})
+    # STEPS AND WAKE-UP
+    holds = step_holds()
+    run_ngspice(folder, "model_steps.sp", step_model_deck(holds), ["model_steps.txt"])
+    time, (volts,) = measure.read_wave(folder / "model_steps.txt", 1)
+    steps = buffer_steps(time, volts, holds, lsb)
+
+    figures.update(core_figures)
+    figures.update({"model_tau_ns": steps["pole_tau"] * 1e9, "model_slew_v_per_us": steps["slope"] * 1e-6,
+                    "model_wake_us": steps["wake"] * 1e6})
+    figures["tau_error_pct"] = (figures["model_tau_ns"] / figures["buffer_tau_ns"] - 1) * 100
+    figures["slew_error_pct"] = (figures["model_slew_v_per_us"] / figures["buffer_slew_v_per_us"] - 1) * 100
+    figures.update({
+        "buffer_gain": parameters["gain"], "buffer_offset_mv": parameters["offset"] * 1e3,
+        "card_tau_ns": parameters["tau"] * 1e9, "card_slew_v_per_us": parameters["slew_rate"] * 1e-6,
+        "card_wake_us": parameters["t_wake"] * 1e6, "iref_max_ua": reference_current * 1e6})
     return figures
 
 

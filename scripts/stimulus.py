@@ -153,28 +153,40 @@ def static_include_text(walk=STATIC_WALK):
 
 
 # MODEL BENCH
-# One transient of the transistor core carries the block runs of the array and the buffer and then the static walk,
-# so that the model's parameters and the codes it is compared at come from one mismatch draw.
+# One transient of the transistor core carries the block runs of the array and the buffer and then a walk of the
+# static bench's codes in both ranges, so that the model's parameters and the codes it is compared at come from one
+# mismatch draw.
 
 HALVES = tuple(selects(0, HIGH))
 PATTERN_HOLD = 0.5e-6
-BUFFER_HOLD = 2e-6
 STEP_HOLD = 3e-6
-BUFFER_CODES = tuple(range(0, CODES, 128)) + (CODES - 1,)
+OFF_HOLD = 3e-6
+WAKE_HOLD = 12e-6          # the wake-up is allowed 10 us
+WALK_HOLD = 1.2e-6         # a 63-code step settles to 0.002 LSB
+LARGE_STEP = 128           # codes of high-range step above which a walk code is held for STEP_HOLD
 POLE_STEP = (512, 544)     # 31 mV at the output, small enough to stay off the slew limit
+WAKE_CODE = CODES - 1
 
 
 @dataclasses.dataclass(frozen=True)
 class Hold:
-    tag: str               # "array", "buffer", "pole", "slew" or "walk"
+    tag: str               # "array", "pole", "slew", "off", "wake" or "walk"
     levels: tuple          # (select, level) of every half
     hold: float
     code: int = -1
     low: int = HIGH
+    on: int = 1
 
 
 def code_hold(tag, code, low, hold):
     return Hold(tag, tuple(selects(code, low).items()), hold, code, low)
+
+
+def core_walk():
+    """(code, low) of the core run's walk: the static walk's high-range codes rising, then the same codes falling in
+    the low range."""
+    high = [code for code, low in STATIC_WALK.codes if low == HIGH]
+    return [(code, HIGH) for code in high] + [(code, LOW) for code in reversed(high)]
 
 
 def core_holds():
@@ -186,11 +198,26 @@ def core_holds():
     # The buffer swings across its range here, and its input draws current until it has settled
     holds += [Hold("array", tuple(on.items()), STEP_HOLD)]
     holds += [Hold("array", tuple({**on, half: 0}.items()), PATTERN_HOLD) for half in HALVES]
-    holds += [code_hold("buffer", code, HIGH, BUFFER_HOLD) for code in BUFFER_CODES]
     holds += [code_hold("pole", code, HIGH, STEP_HOLD) for code in POLE_STEP]
     holds += [code_hold("slew", code, HIGH, STEP_HOLD) for code in (0, CODES - 1, 0)]
-    holds += static_holds()
+
+    # Power-down as the controller does it: every select at 0 while on is low, then the code and on on one edge
+    holds += [Hold("off", tuple(off.items()), OFF_HOLD, 0, HIGH, on=0)]
+    holds += [code_hold("wake", WAKE_CODE, HIGH, WAKE_HOLD)]
+
+    previous = WAKE_CODE
+    for code, low in core_walk():
+        level = code / 2 if low else code
+        holds.append(code_hold("walk", code, low, STEP_HOLD if abs(level - previous) > LARGE_STEP else WALK_HOLD))
+        previous = level
     return holds
+
+
+def on_include_text(holds):
+    """Source of the on input for a list of holds, driven as the selects are."""
+    starts = [start for start, _ in hold_times(holds)]
+    points = _levels([(start, hold.on) for start, hold in zip(starts, holds)], holds[0].on, SELECT_EDGE)
+    return f"von on_drive 0 {_pwl(points)}\nron on_drive on {SELECT_OHMS}\n"
 
 
 def hold_times(holds):

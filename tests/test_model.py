@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -29,31 +30,31 @@ def known_array(seed=3):
     return values
 
 
-def solve_array(values, levels):
+def solve_array(values, levels, vp=VP, vn=VN):
     """Node voltages and reference currents of the conductance network for one select pattern."""
     nodes = blocks.NODES
     index = {node: position for position, node in enumerate(nodes)}
     matrix, right = np.zeros((len(nodes), len(nodes))), np.zeros(len(nodes))
     for half in stimulus.HALVES:
         node = index[blocks.target(half)]
-        conductance, source = (values[f"gp_{half}"], VP) if levels[half] else (values[f"gn_{half}"], VN)
+        conductance, source = (values[f"gp_{half}"], vp) if levels[half] else (values[f"gn_{half}"], vn)
         matrix[node, node] += conductance
         right[node] += conductance * source
     matrix[0, 0] += values["g_term"]
-    right[0] += values["g_term"] * VN
+    right[0] += values["g_term"] * vn
     for position, name in enumerate(blocks.SERIES):
         conductance = values[name]
         for a, b in ((position, position + 1), (position + 1, position)):
             matrix[a, a] += conductance
             matrix[a, b] -= conductance
     volts = dict(zip(nodes, np.linalg.solve(matrix, right)))
-    volts.update(vrefp=VP, vrefn=VN)
+    volts.update(vrefp=vp, vrefn=vn)
     off_p = sum(blocks.fingers(half) for half in stimulus.HALVES if not levels[half]) + blocks.TERM_FINGERS
     off_n = sum(blocks.fingers(half) for half in stimulus.HALVES if levels[half])
     leak = values["leak_p"] * off_p + values["leak_n"] * off_n
-    into_p = sum(values[f"gp_{half}"] * (VP - volts[blocks.target(half)]) for half in stimulus.HALVES if levels[half])
-    into_n = sum(values[f"gn_{half}"] * (VN - volts[blocks.target(half)]) for half in stimulus.HALVES if not levels[half])
-    into_n += values["g_term"] * (VN - volts["lad0"])
+    into_p = sum(values[f"gp_{half}"] * (vp - volts[blocks.target(half)]) for half in stimulus.HALVES if levels[half])
+    into_n = sum(values[f"gn_{half}"] * (vn - volts[blocks.target(half)]) for half in stimulus.HALVES if not levels[half])
+    into_n += values["g_term"] * (vn - volts["lad0"])
     return volts, {"vrefp": into_p + leak, "vrefn": into_n - leak}
 
 
@@ -100,22 +101,86 @@ def test_array_fit_refuses_a_value_that_is_not_a_number():
         blocks.fit_array(patterns)
 
 
-def test_source_resistance_of_a_known_drop():
-    current = np.array([0.0, 5e-6, 25e-6, 12e-6])
-    assert blocks.source_resistance(0.65 + 0 * current, 0.65 - 1.0 * current, current) == pytest.approx(1.0)
-    with pytest.raises(measure.MeasureError):
-        blocks.source_resistance([0.65, 0.65], [0.65, 0.65], [0.0, 0.0])
+LSB = measure.lsb_high(VP, VN)
 
 
 def test_buffer_fit_returns_offset_gain_and_cubic():
     inputs = np.linspace(0.15, 0.65, 9)
     outputs = 0.0012 + 1.998 * inputs - 0.004 * (inputs - 0.4) ** 3
-    fitted = blocks.fit_buffer(inputs, outputs, 0.4)
+    fitted, residual = blocks.fit_buffer(inputs, outputs, 0.4, LSB)
     assert fitted["offset"] == pytest.approx(0.0012, abs=1e-9)
     assert fitted["gain"] == pytest.approx(1.998, abs=1e-9)
     assert fitted["cubic"] == pytest.approx(-0.004, abs=1e-7)
+    assert residual < 1e-6
     with pytest.raises(measure.MeasureError):
-        blocks.fit_buffer(inputs[:3], outputs[:3], 0.4)
+        blocks.fit_buffer(inputs[:4], outputs[:4], 0.4, LSB)
+
+
+def test_buffer_fit_refuses_a_clipped_transfer():
+    inputs = np.linspace(0.15, 0.65, 44)
+    with pytest.raises(measure.MeasureError, match="cubic fit"):
+        blocks.fit_buffer(inputs, np.minimum(2 * inputs, 1.0), 0.4, LSB)
+
+
+def test_buffer_fit_passes_a_residual_within_its_gate():
+    inputs = np.linspace(0.15, 0.65, 44)
+    ripple = 0.01 * LSB * np.where(np.arange(44) % 2, 1, -1)
+    _, residual = blocks.fit_buffer(inputs, 2 * inputs + ripple, 0.4, LSB)
+    assert residual == pytest.approx(0.01, abs=0.002)
+
+
+def test_buffer_fit_refuses_a_value_that_is_not_a_number():
+    inputs = np.linspace(0.15, 0.65, 9)
+    outputs = 2 * inputs
+    outputs[4] = float("nan")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        blocks.fit_buffer(inputs, outputs, 0.4, LSB)
+
+
+# BUFFER DYNAMICS
+
+def closed_form_step(time, start, target, tau, slew, delay=0.0):
+    """The model's held node from start towards target, released at delay."""
+    scale = slew * tau
+    distance = target - start
+    moved = np.maximum(np.asarray(time, float) - delay, 0.0)
+    return target - np.sign(distance) * scale * np.arcsinh(np.sinh(abs(distance) / scale) * np.exp(-moved / tau))
+
+
+def test_model_step_time_matches_the_closed_form():
+    time = np.linspace(0, 3e-6, 300001)
+    volts = closed_form_step(time, 0.3, 1.3, 110e-9, 2.5e6)
+    crossing = time[np.argmax(volts >= 1.3 - 0.5e-3)]
+    assert blocks.model_step_time(1.0, 0.5e-3, 110e-9, 2.5e6) == pytest.approx(crossing, abs=2e-11)
+
+
+@pytest.mark.parametrize("tau, slew", [(110e-9, 2.5e6), (90e-9, 3.1e6)])
+def test_dynamics_fit_returns_the_card_that_made_the_steps(tau, slew):
+    time = np.linspace(0, 3e-6, 300001)
+    pole = measure.pole_tau(time, closed_form_step(time, 0.8, 0.83125, tau, slew), 0.0, 2.99e-6)
+    slope = np.mean([measure.slew_rate(time, closed_form_step(time, start, stop, tau, slew), 0.0, 2.99e-6)
+                     for start, stop in ((0.3, 1.299), (1.299, 0.3))])
+    fitted = blocks.fit_dynamics(pole, 0.03125, slope, 0.999)
+    assert fitted["tau"] == pytest.approx(tau, rel=1e-4)
+    assert fitted["slew_rate"] == pytest.approx(slew, rel=1e-4)
+    # The knee of the tanh limiter slows the mean slope well below the card's rate
+    assert slope < 0.95 * slew
+
+
+def test_dynamics_fit_refuses_a_slope_that_the_pole_alone_cannot_reach():
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_dynamics(110e-9, 0.031, 5e6, 1.0)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_dynamics(110e-9, 0.0, 2.5e6, 1.0)
+
+
+def test_wake_fit_takes_off_the_model_own_slew():
+    own = blocks.model_step_time(1.3, 0.5 * LSB, 110e-9, 2.5e6)
+    assert blocks.fit_wake(own + 2e-6, 1.3, 0.5 * LSB, 110e-9, 2.5e6) == pytest.approx(2e-6, abs=1e-12)
+    # An output that was not off, or that wakes at once, gives no delay
+    assert blocks.fit_wake(0.5 * own, 1.3, 0.5 * LSB, 110e-9, 2.5e6) == 0.0
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_wake(float("nan"), 1.3, 0.5 * LSB, 110e-9, 2.5e6)
 
 
 # TRANSFER FIGURES
@@ -205,20 +270,108 @@ def walk_codes():
     return sorted({code for pair in measure.TRANSITIONS for code in pair} | {measure.CODES - 1})
 
 
+def bumped(volts, bumps):
+    """A transfer with bumps of INL, each (code, LSB) in the transfer's own endpoint LSB."""
+    volts = np.array(volts, float)
+    lsb = (volts[-1] - volts[0]) / (measure.CODES - 1)
+    for code, size in bumps:
+        volts[code] += size * lsb
+    return volts
+
+
 @pytest.mark.parametrize("first, second", [(512, 64), (64, 512)])
 def test_match_takes_the_larger_difference_in_either_order(first, second):
     model = line()
-    transistors = 0.002 + 1.001 * line()
-    lsb = (transistors[-1] - transistors[0]) / (measure.CODES - 1)
-    transistors[first] += 0.12 * lsb
-    transistors[second] -= 0.05 * lsb
-    assert measure.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.12, abs=1e-6)
+    transistors = bumped(0.002 + 1.001 * line(), [(first, 0.12), (second, -0.05)])
+    assert model_bench.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.12, abs=1e-6)
+
+
+# Both sides carry the same bump at 448, so it cancels only where the model's INL enters with its sign. Each side
+# also carries a bump of its own at a second code.
+MODEL_BUMPS = [(448, 0.3), (767, -0.08)]
+CORE_BUMPS = [(448, 0.3), (64, 0.05)]
+
+
+def test_match_cancels_a_bump_that_model_and_transistors_share():
+    model = bumped(line(), MODEL_BUMPS)
+    transistors = bumped(0.002 + 1.001 * line(), CORE_BUMPS)
+    assert model_bench.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.08, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign, expected", [(0.0, 0.3), (-1.0, 0.6)])
+def test_match_sees_the_model_term_dropped_or_flipped(sign, expected):
+    """The figure that a match with the model's INL dropped (sign 0) or flipped (sign -1) would give."""
+    model = bumped(line(), MODEL_BUMPS)
+    transistors = bumped(0.002 + 1.001 * line(), CORE_BUMPS)
+    codes, levels = walk_levels(transistors, walk_codes())
+    lsb = (levels[-1] - levels[0]) / (measure.CODES - 1)
+    wrong = max(abs((level - levels[0]) / lsb - code - sign * measure.endpoint_inl(model)[code])
+                for code, level in zip(codes, levels) if code != measure.CODES - 1)
+    assert wrong == pytest.approx(expected, abs=1e-6)
+    assert model_bench.match_lsb(model, codes, levels) == pytest.approx(0.08, abs=1e-6)
 
 
 def test_match_refuses_a_missing_code():
     codes = [code for code in walk_codes() if code != 511]
     with pytest.raises(measure.MeasureError, match="511"):
-        measure.match_lsb(line(), *walk_levels(line(), codes))
+        model_bench.match_lsb(line(), *walk_levels(line(), codes))
+
+
+@pytest.mark.parametrize("side", ["model", "transistor"])
+def test_match_refuses_a_value_that_is_not_finite(side):
+    model, transistors = line(), 0.002 + 1.001 * line()
+    (model if side == "model" else transistors)[192] = float("nan")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        model_bench.match_lsb(model, *walk_levels(transistors, walk_codes()))
+
+
+def walk_rows(volts_high, volts_low):
+    return np.array([(code, low, (volts_low if low else volts_high)[code]) for code, low in stimulus.core_walk()])
+
+
+def test_agreement_of_a_known_model():
+    high, low = line(), line(high=0.8)
+    core = walk_rows(bumped(high, [(448, 0.1)]), bumped(low, [(192, -0.07)]))
+    model_low = low.copy()
+    model_low[960] += 0.3e-3
+    figures = model_bench.agreement(np.concatenate([high, model_low]), core, LSB)
+    assert figures["match_lsb"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["match_low_lsb"] == pytest.approx(0.3e-3 / (0.5 / 1023), abs=1e-6)
+    assert figures["span_ratio_core"] == pytest.approx(0.5, abs=1e-12)
+    assert figures["span_ratio_error"] == pytest.approx(0.0, abs=1e-12)
+    # In high-range LSB
+    assert figures["level_error_lsb"] == pytest.approx(0.3e-3 / LSB, abs=1e-6)
+    assert (figures["level_error_code"], figures["level_error_low"]) == (960, stimulus.LOW)
+
+
+@pytest.mark.parametrize("end, error", [(measure.CODES - 1, 1e-4), (0, -1e-4)])
+def test_agreement_of_a_known_span_ratio(end, error):
+    high, low = line(), line(high=0.8)
+    model_low = low.copy()
+    model_low[end] += 1e-4
+    figures = model_bench.agreement(np.concatenate([high, model_low]), walk_rows(high, low), LSB)
+    assert figures["span_ratio_model"] == pytest.approx(0.5 + error, abs=1e-12)
+    assert figures["span_ratio_error"] == pytest.approx(error, abs=1e-12)
+
+
+def test_agreement_reads_absolute_levels():
+    """A model with the buffer's gain doubled and its offset flipped has the same INL and span ratio, and only the
+    level difference shows it."""
+    high, low = line(), line(high=0.8)
+    core = walk_rows(high, low)
+    model = -0.3 + 2 * np.concatenate([high, low])
+    figures = model_bench.agreement(model, core, LSB)
+    assert figures["match_lsb"] < 1e-6 and figures["match_low_lsb"] < 1e-6
+    assert figures["level_error_lsb"] == pytest.approx((2 * 1.3 - 0.3 - 1.3) / LSB, rel=1e-3)
+
+
+def test_agreement_refuses_a_short_model_or_a_missing_end():
+    high, low = line(), line(high=0.8)
+    core = walk_rows(high, low)
+    with pytest.raises(measure.MeasureError):
+        model_bench.agreement(high, core, LSB)
+    with pytest.raises(measure.MeasureError):
+        model_bench.agreement(np.concatenate([high, low]), core[core[:, 0] != 0], LSB)
 
 
 # SPECTRUM
@@ -249,6 +402,69 @@ def test_sfdr_window_past_the_wave_fails():
     time, volts = staircase(())
     with pytest.raises(measure.MeasureError):
         measure.sfdr_db(time, volts, start=2e-3, periods=2, frequency=1e3, band=100e3)
+    with pytest.raises(measure.MeasureError):
+        model_bench.harmonics(time, volts, start=2e-3, periods=2, frequency=1e3, band=100e3)
+
+
+def test_ideal_codes_of_the_specified_sine():
+    sfdr, order = model_bench.ideal_sfdr_db()
+    assert sfdr == pytest.approx(72.9, abs=0.05)
+    assert order == 21
+
+
+UPDATE = 5e-6
+WINDOW = {"start": 1e-3, "periods": 2, "frequency": 1e3, "band": 100e3}
+
+
+def ideal_levels(low=stimulus.HIGH):
+    return measure.ideal(model_bench.sine_codes(), low, VP, VN)
+
+
+def held_output(levels, delay, gain=1.0, offset=0.0, cubic=0.0, middle=0.8):
+    """The held levels through a static transfer, delayed, at 50 points an update."""
+    time = np.arange(3 * 200 * 50 + 1) * UPDATE / 50
+    index = np.floor(np.round((time - delay) / UPDATE, 6)).astype(int) % len(levels)
+    held = levels[index]
+    return time, offset + gain * (held + cubic * (held - middle) ** 3)
+
+
+def test_added_spur_of_a_known_cubic():
+    """A cubic c (v - 0.8)^3 on a sine of amplitude a adds a third harmonic of c a^3 / 4 and moves the fundamental
+    by 3 c a^3 / 4. The output is also scaled and delayed by a fraction of an update."""
+    levels = ideal_levels()
+    amplitude = (measure.CODES - 1) / 2 * LSB
+    cubic = 4e-4 / amplitude**2
+    time, volts = held_output(levels, delay=13e-6, gain=0.97, offset=0.004, cubic=cubic)
+    sfdr, order = model_bench.sfdr_added_db(time, volts, levels, UPDATE, **WINDOW)
+    expected = 20 * math.log10((amplitude + 0.75 * cubic * amplitude**3) / (0.25 * cubic * amplitude**3))
+    assert order == 3
+    assert sfdr == pytest.approx(expected, abs=0.05)
+    assert sfdr == pytest.approx(80.0, abs=0.1)
+
+
+@pytest.mark.parametrize("low", [stimulus.HIGH, stimulus.LOW])
+def test_scaled_and_delayed_ideal_codes_add_nothing(low):
+    """Only a gain and a delay: every quantization spur of the codes must cancel, although the plain SFDR is 72.9 dB."""
+    levels = ideal_levels(low)
+    time, volts = held_output(levels, delay=13e-6, gain=0.5, offset=0.2)
+    assert measure.sfdr_db(time, volts, **WINDOW) < 73.5
+    sfdr, _ = model_bench.sfdr_added_db(time, volts, levels, UPDATE, **WINDOW)
+    assert sfdr > 120
+
+
+def test_added_spur_refuses_too_few_levels_or_no_fundamental():
+    levels = ideal_levels()
+    time, volts = held_output(levels, delay=0.0)
+    with pytest.raises(measure.MeasureError):
+        model_bench.sfdr_added_db(time, volts, levels[:400], UPDATE, **WINDOW)
+    with pytest.raises(measure.MeasureError):
+        model_bench.sfdr_added_db(time, 0.8 + 0 * volts, levels, UPDATE, **WINDOW)
+
+
+@pytest.mark.parametrize("high, low", [(72.1, 73.4), (73.4, 72.1)])
+def test_range_figures_keep_the_worse_range(high, low):
+    figures = model_bench.range_figures("sfdr", high, low)
+    assert figures == {"sfdr_high_db": high, "sfdr_low_db": low, "sfdr_db": 72.1}
 
 
 # BUFFER STEPS
@@ -273,6 +489,92 @@ def test_step_that_does_not_move_fails():
         measure.slew_rate(time, 0.3 + 0 * time, 1e-6, 2.9e-6)
 
 
+# CORE FIT
+
+BUFFER = {"offset": 1.2e-3, "gain": 1.9985, "cubic": -0.004}
+DYNAMICS = {"tau": 105e-9, "slew_rate": 2.8e6}
+
+
+def synthetic_core(values, wake_delay, off_level=0.002):
+    """Every signal of the core run, from the conductance network and a buffer that obeys the model's own
+    equations, sampled every 1 ns for the first 1.5 us of each hold and every 50 ns after."""
+    holds = stimulus.core_holds()
+    pieces, previous = [], None
+    for hold, (start, stop) in zip(holds, stimulus.hold_times(holds)):
+        levels = dict(hold.levels)
+        volts, currents = solve_array(values, levels)
+        local = np.concatenate([np.arange(0, min(1.5e-6, hold.hold), 1e-9), np.arange(1.5e-6, hold.hold, 50e-9)])
+        if hold.on:
+            target = (BUFFER["offset"] + BUFFER["gain"] * volts["sum"]
+                      + BUFFER["cubic"] * (volts["sum"] - 0.4) ** 3)
+            begin = target if previous is None else previous
+            delay = wake_delay if hold.tag == "wake" else 0.0
+            out = np.where(local < delay, begin,
+                           closed_form_step(local, begin, target, DYNAMICS["tau"], DYNAMICS["slew_rate"], delay))
+        else:
+            out = off_level + 0 * local
+        previous = out[-1]
+        columns = {"v(out)": out, "v(vrefp)": VP, "v(vrefn)": VN, "i(vpos)": -currents["vrefp"],
+                   "i(vneg)": -currents["vrefn"], "v(xdut.sum)": volts["sum"]}
+        columns.update({f"v(xdut.xarray.{node})": volts[node] for node in blocks.LADDER})
+        pieces.append(np.column_stack([start + local] + [np.broadcast_to(columns[name], local.shape)
+                                                         for name in model_bench.CORE_SIGNALS]))
+    data = np.vstack(pieces + [pieces[-1][-1:]])
+    data[-1, 0] = stimulus.hold_times(holds)[-1][1]
+    return data[:, 0], data[:, 1:].T, holds
+
+
+@pytest.fixture(scope="module")
+def core_fit():
+    values = known_array()
+    time, signals, holds = synthetic_core(values, wake_delay=1.5e-6)
+    return values, model_bench.fit_core(time, signals, holds, LSB)
+
+
+def test_core_fit_returns_the_array_and_the_buffer(core_fit):
+    values, (parameters, walk, figures) = core_fit
+    for name in blocks.UNKNOWNS[:-2]:
+        assert parameters[name] == pytest.approx(values[name], rel=1e-6), name
+    assert "leak_p" not in parameters
+    inputs = np.linspace(0.15, 0.65, 11)
+    fitted = parameters["offset"] + parameters["gain"] * inputs + parameters["cubic"] * (inputs - parameters["vmid"]) ** 3
+    known = BUFFER["offset"] + BUFFER["gain"] * inputs + BUFFER["cubic"] * (inputs - 0.4) ** 3
+    assert np.max(np.abs(fitted - known)) < 0.002 * LSB
+    assert parameters["gain"] == pytest.approx(BUFFER["gain"], abs=1e-5)
+    assert figures["buffer_residual_lsb"] < 0.005
+
+
+def test_core_fit_returns_the_dynamics_and_the_wake_up(core_fit):
+    _, (parameters, _, figures) = core_fit
+    assert parameters["tau"] == pytest.approx(DYNAMICS["tau"], rel=2e-3)
+    assert parameters["slew_rate"] == pytest.approx(DYNAMICS["slew_rate"], rel=2e-3)
+    assert parameters["t_wake"] == pytest.approx(1.5e-6, abs=5e-9)
+    assert figures["off_level_mv"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["buffer_slew_v_per_us"] < 0.95 * DYNAMICS["slew_rate"] * 1e-6
+
+
+def test_core_fit_returns_the_walk_in_both_ranges(core_fit):
+    values, (_, walk, _) = core_fit
+    assert [(int(code), int(low)) for code, low, _ in walk] == stimulus.core_walk()
+    volts, _ = solve_array(values, stimulus.selects(640, stimulus.LOW))
+    level = BUFFER["offset"] + BUFFER["gain"] * volts["sum"] + BUFFER["cubic"] * (volts["sum"] - 0.4) ** 3
+    row = [index for index, (code, low) in enumerate(stimulus.core_walk()) if (code, low) == (640, stimulus.LOW)][0]
+    assert walk[row, 2] == pytest.approx(level, abs=0.002 * LSB)
+
+
+def test_core_fit_of_an_instant_wake_up_gives_no_delay():
+    time, signals, holds = synthetic_core(known_array(), wake_delay=0.0, off_level=0.3)
+    parameters, _, _ = model_bench.fit_core(time, signals, holds, LSB)
+    assert parameters["t_wake"] == 0.0
+
+
+def test_core_fit_refuses_a_core_run_that_stops_short():
+    time, signals, holds = synthetic_core(known_array(), wake_delay=0.0)
+    keep = time < stimulus.hold_times(holds)[-3][0]
+    with pytest.raises(measure.MeasureError):
+        model_bench.fit_core(time[keep], signals[:, keep], holds, LSB)
+
+
 # CORE STIMULUS
 
 def test_core_run_puts_every_half_alone_on_each_reference():
@@ -282,34 +584,152 @@ def test_core_run_puts_every_half_alone_on_each_reference():
         assert sum(1 for levels in holds if sum(levels.values()) == len(stimulus.HALVES) - 1 and not levels[half]) == 1
 
 
-def test_core_run_ends_with_the_static_walk():
+def test_core_run_walks_the_static_codes_in_both_ranges():
     walk = [(hold.code, hold.low) for hold in stimulus.core_holds() if hold.tag == "walk"]
-    assert tuple(walk) == stimulus.STATIC_WALK.codes
+    high = [code for code, low in stimulus.STATIC_WALK.codes if low == stimulus.HIGH]
+    assert walk == [(code, stimulus.HIGH) for code in high] + [(code, stimulus.LOW) for code in reversed(high)]
+    assert set(stimulus.STATIC_WALK.codes) <= set(walk)
+    assert len(walk) == 2 * (len(measure.TRANSITIONS) * 2 - 1) + 2
 
 
-# MODEL
+def test_core_run_gives_large_steps_their_time():
+    holds = [hold for hold in stimulus.core_holds() if hold.tag == "walk"]
+    long = [(hold.code, hold.low) for hold in holds if hold.hold == stimulus.STEP_HOLD]
+    assert long == [(0, stimulus.HIGH), (measure.CODES - 1, stimulus.LOW)]
 
-def test_model_shows_the_switch_bow(tmp_path):
-    """The compiled model, with every half 0.08 % stronger to vrefp, bows by delta x (1 - x) 1024 at mid-scale
-    in the high range."""
-    delta = 0.0008
+
+def test_core_run_powers_down_as_the_controller_does():
+    holds = stimulus.core_holds()
+    off = [index for index, hold in enumerate(holds) if not hold.on]
+    assert len(off) == 1 and holds[off[0]].tag == "off"
+    assert not any(dict(holds[off[0]].levels).values())
+    wake = holds[off[0] + 1]
+    assert (wake.tag, wake.on, wake.code) == ("wake", 1, stimulus.WAKE_CODE)
+    assert dict(wake.levels) == stimulus.selects(stimulus.WAKE_CODE, stimulus.HIGH)
+
+
+def test_on_source_falls_and_rises_at_the_hold_edges():
+    holds = stimulus.core_holds()
+    times = stimulus.hold_times(holds)
+    text = stimulus.on_include_text(holds)
+    index = [hold.tag for hold in holds].index("off")
+    fall, rise = times[index][0], times[index + 1][0]
+    assert f"{fall * 1e9:.3f}n {{vdd}} {(fall + stimulus.SELECT_EDGE) * 1e9:.3f}n 0 " in text
+    assert f"{rise * 1e9:.3f}n 0 {(rise + stimulus.SELECT_EDGE) * 1e9:.3f}n {{vdd}})" in text
+    assert text.startswith("von on_drive 0 pwl(0.000n {vdd} ")
+
+
+# COMPILED MODEL
+
+def test_model_source_uses_no_event_function():
+    """OpenVAF compiles these and then runs them wrongly."""
+    text = model_bench.MODEL_SOURCE.read_text()
+    assert not re.findall(r"\b(cross|timer|transition|idtmod|absdelay)\s*\(", text)
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    path = tmp_path_factory.mktemp("osdi") / "firth_ladder.osdi"
+    subprocess.run(["openvaf", str(model_bench.MODEL_SOURCE), "-o", str(path)], check=True, capture_output=True)
+    return path
+
+
+def nominal_card(**changes):
     parameters = {}
     for half in stimulus.HALVES:
         nominal = 6.25e-6 if half.startswith("seg_") else 3.125e-6
-        parameters[f"gp_{half}"], parameters[f"gn_{half}"] = nominal * (1 + delta), nominal
-    parameters.update({name: 12.5e-6 for name in blocks.SERIES}, g_term=6.25e-6, r_refp=1e-3, r_refn=1e-3)
+        parameters[f"gp_{half}"], parameters[f"gn_{half}"] = nominal, nominal
+    parameters.update({name: 12.5e-6 for name in blocks.SERIES}, g_term=6.25e-6)
     parameters.update(offset=0.0, gain=2.0, cubic=0.0, vmid=0.4, tau=100e-9, slew_rate=2e6)
-    (tmp_path / "model_card.inc").write_text(".param vdd=1.8 vrefp=0.65 vrefn=0.15\n"
-                                             + model_bench.model_card(parameters, 1.8))
-    subprocess.run(["openvaf", str(model_bench.MODEL_SOURCE), "-o", str(tmp_path / "firth_ladder.osdi")],
-                   check=True, capture_output=True)
-    model_bench.run_ngspice(tmp_path, "model_dc.sp", model_bench.static_model_deck(), ["model_dc.txt"])
-    codes, (levels,) = measure.read_wave(tmp_path / "model_dc.txt", 1)
+    parameters.update(changes)
+    return parameters
+
+
+def run_model(folder, osdi, parameters, deck, text, output, columns=1):
+    (folder / "model_card.inc").write_text(".param vdd=1.8 vrefp=0.65 vrefn=0.15\n"
+                                           + model_bench.model_card(parameters, 1.8))
+    (folder / "firth_ladder.osdi").symlink_to(osdi)
+    model_bench.run_ngspice(folder, deck, text, [output])
+    return measure.read_wave(folder / output, columns)
+
+
+def network_level(parameters, code, low, source_ohms=1.0):
+    """Output of the conductance network and the buffer's static transfer, with the deck's source resistance and
+    the model's own in each reference."""
+    values = {name: parameters[name] for name in blocks.UNKNOWNS[:-2]}
+    values.update(leak_p=0.0, leak_n=0.0)
+    vp, vn = VP, VN
+    for _ in range(4):
+        volts, currents = solve_array(values, stimulus.selects(code, low), vp, vn)
+        vp = VP - (source_ohms + parameters.get("r_refp", 1e-3)) * currents["vrefp"]
+        vn = VN - (source_ohms + parameters.get("r_refn", 1e-3)) * currents["vrefn"]
+    inputs = volts["sum"]
+    return parameters["offset"] + parameters["gain"] * inputs + parameters["cubic"] * (inputs - parameters["vmid"]) ** 3
+
+
+def test_model_shows_the_switch_bow(tmp_path, compiled):
+    """The compiled model, with every half 0.08 % stronger to vrefp, bows by about delta x (1 - x) 1024 at mid-scale
+    in the high range, and in both ranges as its node equation does with the deck's 1 Ohm in each reference."""
+    delta = 0.0008
+    parameters = nominal_card()
+    for half in stimulus.HALVES:
+        parameters[f"gp_{half}"] *= 1 + delta
+    _, (levels,) = run_model(tmp_path, compiled, parameters, "model_dc.sp", model_bench.static_model_deck(),
+                             "model_dc.txt")
     inl = measure.endpoint_inl(levels[:measure.CODES])
-    assert inl[512] == pytest.approx(delta * 0.25 * measure.CODES, rel=0.05)
-    # In the low range only the A half of an active unit goes to vrefp, which halves the bow in that range's LSB
-    low = measure.endpoint_inl(levels[measure.CODES:])
-    assert low[512] == pytest.approx(0.5 * inl[512], rel=0.05)
+    assert inl[512] == pytest.approx(delta * 0.25 * measure.CODES, rel=0.1)
+    for low in (stimulus.HIGH, stimulus.LOW):
+        ends = [network_level(parameters, code, low) for code in (0, 512, measure.CODES - 1)]
+        expected = (ends[1] - ends[0]) / ((ends[2] - ends[0]) / (measure.CODES - 1)) - 512
+        assert measure.endpoint_inl(levels[low * measure.CODES:(low + 1) * measure.CODES])[512] == pytest.approx(
+            expected, abs=1e-3)
+
+
+def test_model_levels_follow_offset_gain_and_cubic(tmp_path, compiled):
+    parameters = nominal_card(offset=0.012, gain=1.9, cubic=0.8, vmid=0.38)
+    _, (levels,) = run_model(tmp_path, compiled, parameters, "model_dc.sp", model_bench.static_model_deck(),
+                             "model_dc.txt")
+    for code in (0, 512, measure.CODES - 1):
+        assert levels[code] == pytest.approx(network_level(parameters, code, stimulus.HIGH), abs=1e-6), code
+    # About 0.3 V, 0.8 V and 1.3 V with the plain buffer
+    assert levels[0] == pytest.approx(0.012 + 1.9 * 0.15 + 0.8 * (0.15 - 0.38) ** 3, abs=1e-6)
+
+
+@pytest.fixture(scope="module")
+def model_steps(tmp_path_factory, compiled):
+    """The compiled model through the core run's steps, with the card fitted to 108 ns and 2.5 V/us."""
+    parameters = nominal_card(**blocks.fit_dynamics(108e-9, 32 * LSB, 2.5e6, 1023 * LSB), t_wake=2e-6)
+    holds = model_bench.step_holds()
+    time, (volts,) = run_model(tmp_path_factory.mktemp("steps"), compiled, parameters, "model_steps.sp",
+                               model_bench.step_model_deck(holds), "model_steps.txt")
+    return parameters, model_bench.buffer_steps(time, volts, holds, LSB)
+
+
+def test_model_steps_reproduce_the_measured_buffer(model_steps):
+    _, steps = model_steps
+    assert steps["pole_tau"] == pytest.approx(108e-9, rel=0.01)
+    assert steps["slope"] == pytest.approx(2.5e6, rel=0.01)
+
+
+def test_model_wakes_after_its_delay(model_steps):
+    parameters, steps = model_steps
+    own = blocks.model_step_time(steps["wake_level"], 0.5 * LSB, parameters["tau"], parameters["slew_rate"])
+    assert steps["wake"] == pytest.approx(2e-6 + own, abs=20e-9)
+    assert abs(steps["off_level"]) < 1e-6
+
+
+def test_model_off_holds_the_output_through_its_divider(tmp_path, compiled):
+    """Off, the output sits halfway between vss and 1 V through 40 kOhm; on, the buffer drives it."""
+    text = model_bench.static_model_deck().replace("von on 0 {vdd}", "von on 0 {onlevel}").replace(
+        "rload out 0 10k", "rload out pull 40k\nvpull pull 0 1")
+    text = text.replace(".include model_card.inc", ".include model_card.inc\n.param onlevel=0")
+    _, (off,) = run_model(tmp_path, compiled, nominal_card(), "off.sp", text, "model_dc.txt")
+    assert np.max(np.abs(off - 0.5)) < 1e-6
+    (tmp_path / "on").mkdir()
+    _, (on,) = run_model(tmp_path / "on", compiled, nominal_card(), "on.sp", text.replace("onlevel=0", "onlevel=1.8"),
+                         "model_dc.txt")
+    assert on[measure.CODES - 1] == pytest.approx(network_level(nominal_card(), measure.CODES - 1, stimulus.HIGH),
+                                                  abs=1e-6)
 
 
 # LONG SWEEP
@@ -322,6 +742,18 @@ def test_sweep_figures_of_a_known_transfer():
     figures = sweep_bench.sweep_figures(np.concatenate([high, low]))
     assert figures["dnl_high_lsb"] == pytest.approx(0.3, abs=0.01)
     assert figures["span_ratio"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_sweep_reports_a_span_ratio_off_one_half():
+    """A low range of 0.4995 of the high range's span must read as 0.4995, not as the nominal 0.5, in the figures
+    and in the report's row."""
+    high, low = line(), line(high=0.3 + 0.4995 * 1.0)
+    figures = sweep_bench.sweep_figures(np.concatenate([high, low]))
+    assert figures["span_ratio"] == pytest.approx(0.4995, abs=1e-9)
+    model = {"inl_high_lsb": 0.2, "inl_low_lsb": 0.3, "step_min_lsb": 0.9}
+    text = sweep_report.markdown([("tt", 1, figures, model, 0.01, 0.02)], "a test")
+    row = [line for line in text.splitlines() if line.startswith("| tt | 1 |")]
+    assert len(row) == 1 and "| 0.49950 |" in row[0]
 
 
 def test_sweep_report_reads_printed_figures(tmp_path):
