@@ -94,6 +94,7 @@ module firth_ladder(
     parameter real vmid = 0.4;
     parameter real tau = 100e-9 from (0:inf);       // closed-loop pole
     parameter real slew_rate = 2e6 from (0:inf);    // V/s
+    // Not fitted. The gain and offset are fitted with the bench's load of 10 kOhm and 20 pF, so they hold for it.
     parameter real r_out = 1e-3 from (0:inf);       // closed loop, so near zero
     parameter real r_off = 40e3 from (0:inf);       // feedback divider to vss while off
     parameter real t_wake = 0.0 from [0:inf);       // on's rise to the start of the slew
