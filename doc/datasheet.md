@@ -134,6 +134,79 @@ layout (`make picture`).
   (power-up excursion in the characteristics). A load that must never see more than 0.3 V at power-up needs its
   own switch until the supply is up.
 
+## MODEL
+
+model/firth_ladder.va is a Verilog-A model of the macro for OpenVAF, written in continuous time only (ddt, tanh
+and exp). It solves the array as its conductance network, each half with its own conductance to VREFP when
+selected and to VREFN when not, and passes the summing node through the buffer's static transfer, pole and slew.
+The model bench fits every parameter from one transient of the transistor core at the same corner and mismatch
+seed (extracted array, op-amp schematic), and writes them as a model card, model_card.inc, in its run folder.
+
+| Port | Dir | Description |
+|---|---|---|
+| seg_a1 to seg_a15, seg_b1 to seg_b15 | in | segment half selects, 1 above vth |
+| bit_a0 to bit_a5, bit_b0 to bit_b5 | in | ladder leg half selects, 1 above vth |
+| vrefp, vrefn | in | references, which carry the array's current |
+| on | in | buffer on above vth |
+| out | out | buffer output |
+| vss | supply | ground of the selects, on and out |
+
+The ports are in this order, with the 42 selects first and on after the references, as on the top level. The model
+has no vdd or ibias pin.
+
+| Parameter | Default | Unit | Set from | Description |
+|---|---|---|---|---|
+| gp_HALF, gn_HALF | 6.25e-6 a segment half, 3.125e-6 a leg half | S | array patterns | conductance of each of the 42 halves with its switch, to vrefp when selected and to vrefn when not |
+| g_series0 to g_series4 | 12.5e-6 | S | array patterns | ladder series elements, from lad0 up to sum |
+| g_term | 6.25e-6 | S | array patterns | ladder termination to vrefn |
+| r_refp, r_refn | 1e-3 | Ohm | not fitted | the array's own resistance to each reference pin |
+| vth | 0.9 | V | vdd / 2 | threshold of the selects and of on |
+| offset, gain, cubic, vmid | 0, 2, 0, 0.4 | V, V/V, 1/V^2, V | walk codes | out = offset + gain sum + cubic (sum - vmid)^3 |
+| tau | 100e-9 | s | 31 mV step | closed-loop time constant |
+| slew_rate | 2e6 | V/s | full-scale steps | rate of the tanh slew limiter |
+| r_out | 1e-3 | Ohm | not fitted | output resistance when on |
+| r_off | 40e3 | Ohm | not fitted | output to vss when off, the feedback divider |
+| t_wake | 0 | s | wake-up | delay from on's rise to the start of the slew |
+
+- The extracted array holds no wire resistance, so its own resistance to each reference pin is near zero, and the
+  model keeps r_refp and r_refn at 1 mOhm. The source resistance of the references belongs to the circuit around
+  the model. Every model deck feeds each reference through 1 Ohm, as the transistor benches do.
+- The buffer's static transfer is fitted to the sum and out levels at the 84 walk codes of both ranges. The fit
+  is refused if any level lies more than 0.02 LSB from the cubic. The output resistance is not fitted: gain and
+  offset are fitted with the bench's load of 10 kOhm in parallel with 20 pF, and hold for that load.
+- The tanh limiter softens the knee, so the model slews more slowly than its card value. tau and slew_rate are
+  therefore chosen so that the compiled model reproduces the core's 10 % to 90 % time of the 31 mV step at 0.8 V
+  and its mean 20 % to 80 % slope of the full-scale steps both ways. At tt the card reads 2.95 V/us for a
+  measured slope of 2.50 V/us.
+- The core run holds on low for 3 us with every select at 0, then raises on with code 1023. t_wake is the time
+  from on's rise to within 0.5 LSB of the final level, less the time that the model's own slew and pole take from
+  0 V, and never below zero. The op-amp of this release does not use on yet, so its output stays at the code 0
+  level (300 mV) while on is low and the fit gives zero.
+
+The model is driven from dac_ctrl in ngspice through the subcircuit dac_ctrl_drive in benches/dac_ctrl_drive.inc.
+Its outputs carry the model's port names, seg_a1 to bit_b5 and then on, each through 2 kOhm, and with on low every
+select is 0. The card's vth must be half the vdd parameter, which sets the drive's high level.
+
+The model bench compares the compiled model with the same run's transistor core. The rows below print only and
+their bounds are our own. The figures are from `signoff sim` of the model bench at commits 5cc26d5 and c28f751,
+which differ only in a comment of the model, at tt and slow_cold without mismatch and at tt samples 1 and 2
+(extracted array, op-amp schematic).
+
+| Figure | Own bound | tt | slow_cold | tt, samples 1 and 2 |
+|---|---|---|---|---|
+| largest level difference at the 84 walk codes, high-range LSB | at most 0.5 | 0.012 | 0.012 | 0.011 to 0.012 |
+| INL difference at the low range's 42 transition codes, own LSB | at most 0.15 | 0.008 | 0.017 | 0.007 to 0.011 |
+| span ratio, model less transistors | -1e-4 to 1e-4 | 6.7e-6 | -4.8e-6 | 2.2e-6 to 1.1e-5 |
+| time constant of the compiled model against the core | -5 to 5 % | -0.002 % | -0.003 % | -0.004 to -0.003 % |
+| slope of the compiled model against the core | -5 to 5 % | 0.003 % | 0.003 % | 0.004 % |
+| SFDR added to the ideal codes, worse range | at least 66 dB | 83.1 dB | 77.9 dB | 74.0 to 78.0 dB |
+
+Ideal 10-bit codes of the specified sine, held for 5 us each, reach only 72.9 dB of SFDR, with the largest spur at
+the 21st harmonic (scripts/model_bench.py, ideal_sfdr_db). The model's SFDR of 72.5 to 72.9 dB in these runs
+therefore shows the codes' quantization. The added SFDR compares each harmonic of the model's output with that of
+the ideal held codes, scaled and delayed by the fundamental's gain and phase, and takes the fundamental against the
+largest difference.
+
 ## DEPARTURES FROM THE SPECIFICATION'S WORDING
 
 - The half switches are NMOS only, where the specification names transmission gates. A PMOS passing 0.65 V with
