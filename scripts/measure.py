@@ -227,6 +227,9 @@ def transfer_figures(volts):
 def match_lsb(model_high, codes, levels):
     """Largest difference of endpoint-fit INL between the model's high range and transistor levels at the codes of
     the 21 major transitions. The transistor levels must include codes 0 and 1023, which set their own line."""
+    for name, values in (("model", model_high), ("transistor", levels), ("code", codes)):
+        if not np.all(np.isfinite(np.asarray(values, float))):
+            raise MeasureError(f"a {name} value is not finite")
     model_inl = endpoint_inl(model_high)
     measured = dict(zip((int(code) for code in codes), np.asarray(levels, float)))
     wanted = sorted({code for pair in TRANSITIONS for code in pair} | {0, CODES - 1})

@@ -358,14 +358,6 @@ def range_figures(name, high, low):
 
 # AGREEMENT WITH THE CORE
 
-def match_lsb(model_levels, codes, levels):
-    """measure.match_lsb for one range, refusing any value that is not finite."""
-    for name, values in (("model", model_levels), ("transistor", levels), ("code", codes)):
-        if not np.all(np.isfinite(np.asarray(values, float))):
-            raise measure.MeasureError(f"a {name} value is not finite")
-    return measure.match_lsb(model_levels, codes, levels)
-
-
 def span_ratio(levels):
     """Low-range span over high-range span from rows of (code, low, level), each span from code 0 to code 1023."""
     found = {(int(code), int(low)): level for code, low, level in levels}
@@ -388,7 +380,7 @@ def agreement(model_levels, walk, lsb):
     figures = {}
     for name, low in (("match_lsb", stimulus.HIGH), ("match_low_lsb", stimulus.LOW)):
         chosen = lows == low
-        figures[name] = match_lsb(model_levels[low * measure.CODES:(low + 1) * measure.CODES], codes[chosen],
+        figures[name] = measure.match_lsb(model_levels[low * measure.CODES:(low + 1) * measure.CODES], codes[chosen],
                                   walk[chosen, 2])
     model_rows = np.column_stack([np.arange(2 * measure.CODES) % measure.CODES,
                                   np.arange(2 * measure.CODES) // measure.CODES, model_levels])

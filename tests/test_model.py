@@ -283,7 +283,7 @@ def bumped(volts, bumps):
 def test_match_takes_the_larger_difference_in_either_order(first, second):
     model = line()
     transistors = bumped(0.002 + 1.001 * line(), [(first, 0.12), (second, -0.05)])
-    assert model_bench.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.12, abs=1e-6)
+    assert measure.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.12, abs=1e-6)
 
 
 # Both sides carry the same bump at 448, so it cancels only where the model's INL enters with its sign. Each side
@@ -295,7 +295,7 @@ CORE_BUMPS = [(448, 0.3), (64, 0.05)]
 def test_match_cancels_a_bump_that_model_and_transistors_share():
     model = bumped(line(), MODEL_BUMPS)
     transistors = bumped(0.002 + 1.001 * line(), CORE_BUMPS)
-    assert model_bench.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.08, abs=1e-6)
+    assert measure.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.08, abs=1e-6)
 
 
 @pytest.mark.parametrize("sign, expected", [(0.0, 0.3), (-1.0, 0.6)])
@@ -308,13 +308,13 @@ def test_match_sees_the_model_term_dropped_or_flipped(sign, expected):
     wrong = max(abs((level - levels[0]) / lsb - code - sign * measure.endpoint_inl(model)[code])
                 for code, level in zip(codes, levels) if code != measure.CODES - 1)
     assert wrong == pytest.approx(expected, abs=1e-6)
-    assert model_bench.match_lsb(model, codes, levels) == pytest.approx(0.08, abs=1e-6)
+    assert measure.match_lsb(model, codes, levels) == pytest.approx(0.08, abs=1e-6)
 
 
 def test_match_refuses_a_missing_code():
     codes = [code for code in walk_codes() if code != 511]
     with pytest.raises(measure.MeasureError, match="511"):
-        model_bench.match_lsb(line(), *walk_levels(line(), codes))
+        measure.match_lsb(line(), *walk_levels(line(), codes))
 
 
 @pytest.mark.parametrize("side", ["model", "transistor"])
@@ -322,7 +322,7 @@ def test_match_refuses_a_value_that_is_not_finite(side):
     model, transistors = line(), 0.002 + 1.001 * line()
     (model if side == "model" else transistors)[192] = float("nan")
     with pytest.raises(measure.MeasureError, match="not finite"):
-        model_bench.match_lsb(model, *walk_levels(transistors, walk_codes()))
+        measure.match_lsb(model, *walk_levels(transistors, walk_codes()))
 
 
 def walk_rows(volts_high, volts_low):
