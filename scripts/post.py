@@ -15,8 +15,7 @@ def _corner():
         raise measure.MeasureError(f"the corner is not in the environment: {error}") from None
 
 
-# Holds settle to 0.0001 LSB within their 2 us at slow_cold. The level is read 10 ns before each hold ends,
-# because the last point of a run may fall just short of its end.
+# The level is read 10 ns before each hold ends, because the last point of a run may fall just short of its end.
 STATIC_MARGIN = 10e-9
 
 

@@ -10,7 +10,7 @@ import sys
 
 from .measure import CODES, SEGMENT, TRANSITIONS
 
-PERIOD = 5e-6          # 200 kHz update clock
+PERIOD = 2.5e-6        # 400 kHz update clock, over twice the slowest full-scale settling
 EDGE = 1e-9            # rise and fall of every input
 SOURCE_OHMS = "1k"
 
@@ -27,16 +27,16 @@ class Walk:
 
 
 # A wake-up into full scale, every segment boundary from below, both ends of the high range, then range changes at
-# 1023 and 512 both ways and one where the level does not move (code 0). The first code is read 15 us after en's
+# 1023 and 512 both ways and one where the level does not move (code 0). The first code is read 12.3 us after en's
 # edge, where the wake-up is allowed 10 us.
 FUNCTION_WALK = Walk(
     tuple([(1023, HIGH), (0, HIGH), (1, HIGH)] + [(code, HIGH) for k in range(1, 16) for code in (64 * k - 1, 64 * k)]
           + [(1023, HIGH), (1023, LOW), (1023, HIGH), (512, HIGH), (512, LOW), (512, HIGH),
              (0, HIGH), (0, LOW), (1, LOW)]),
-    powered=10e-6, release=21e-6, wake=25e-6, first_hold=15e-6)
+    powered=10e-6, release=20.6e-6, wake=22.5e-6, first_hold=12.5e-6)
 
 # The settling bench has no supply ramp, so it needs no more than one period of reset
-SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=1e-6, release=1.5e-6, wake=5e-6, first_hold=10e-6)
+SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=1e-6, release=1.9e-6, wake=5e-6, first_hold=10e-6)
 
 
 def edges(walk):
@@ -108,18 +108,21 @@ SELECT_OHMS = "2k"     # output resistance of a sky130_fd_sc_hd flip-flop
 SELECT_EDGE = 10e-9
 
 
+WALK_HOLD = 1.2e-6         # a 63-code step settles to 0.002 LSB
+STEP_HOLD = 3e-6
+LARGE_STEP = 128           # codes of high-range step above which a walk code is held for STEP_HOLD
+
+
 @dataclasses.dataclass(frozen=True)
 class StaticWalk:
     codes: tuple           # (code, low) held in turn from 0 s
-    hold: float
 
 
 # Both codes of every major transition in rising order, then the low range's ends from the top, so that no step is
 # larger than half the span
 STATIC_WALK = StaticWalk(
     tuple(sorted({(code, HIGH) for pair in TRANSITIONS for code in pair} | {(CODES - 1, HIGH)}))
-    + ((CODES - 1, LOW), (0, LOW)),
-    hold=2e-6)
+    + ((CODES - 1, LOW), (0, LOW)))
 
 
 def selects(code, low):
@@ -134,13 +137,25 @@ def selects(code, low):
     return levels
 
 
-def static_steps(walk=STATIC_WALK):
-    """(start, stop, code, low) of each held code."""
-    return [(index * walk.hold, (index + 1) * walk.hold, code, low) for index, (code, low) in enumerate(walk.codes)]
+def walk_holds(codes, previous):
+    """Holds of each (code, low) in turn, from the code previous of the high range: a step of more than LARGE_STEP
+    codes of the high range is held for STEP_HOLD, any other for WALK_HOLD."""
+    holds = []
+    for code, low in codes:
+        level = code / 2 if low else code
+        holds.append(code_hold("walk", code, low, STEP_HOLD if abs(level - previous) > LARGE_STEP else WALK_HOLD))
+        previous = level
+    return holds
 
 
 def static_holds(walk=STATIC_WALK):
-    return [code_hold("walk", code, low, walk.hold) for code, low in walk.codes]
+    return walk_holds(walk.codes, previous=walk.codes[0][0])
+
+
+def static_steps(walk=STATIC_WALK):
+    """(start, stop, code, low) of each held code."""
+    holds = static_holds(walk)
+    return [(start, stop, hold.code, hold.low) for hold, (start, stop) in zip(holds, hold_times(holds))]
 
 
 def static_inputs(walk=STATIC_WALK):
@@ -159,11 +174,8 @@ def static_include_text(walk=STATIC_WALK):
 
 HALVES = tuple(selects(0, HIGH))
 PATTERN_HOLD = 0.5e-6
-STEP_HOLD = 3e-6
 OFF_HOLD = 3e-6
 WAKE_HOLD = 12e-6          # the wake-up is allowed 10 us
-WALK_HOLD = 1.2e-6         # a 63-code step settles to 0.002 LSB
-LARGE_STEP = 128           # codes of high-range step above which a walk code is held for STEP_HOLD
 POLE_STEP = (512, 544)     # 31 mV at the output, small enough to stay off the slew limit
 WAKE_CODE = CODES - 1
 
@@ -205,12 +217,7 @@ def core_holds():
     holds += [Hold("off", tuple(off.items()), OFF_HOLD, 0, HIGH, on=0)]
     holds += [code_hold("wake", WAKE_CODE, HIGH, WAKE_HOLD)]
 
-    previous = WAKE_CODE
-    for code, low in core_walk():
-        level = code / 2 if low else code
-        holds.append(code_hold("walk", code, low, STEP_HOLD if abs(level - previous) > LARGE_STEP else WALK_HOLD))
-        previous = level
-    return holds
+    return holds + walk_holds(core_walk(), previous=WAKE_CODE)
 
 
 def on_include_text(holds):

@@ -24,7 +24,8 @@ def held_wave(steps, levels, tau=50e-9, start=0.0, points=200):
     times, volts = [], []
     previous = start
     for (begin, end, _, _), level in zip(steps, levels):
-        offsets = np.concatenate([np.linspace(0, 20 * tau, points), np.linspace(20 * tau, end - begin, points)[1:]])
+        knee = min(20 * tau, 0.8 * (end - begin))
+        offsets = np.concatenate([np.linspace(0, knee, points), np.linspace(knee, end - begin, points)[1:]])
         times.append(begin + offsets[:-1])
         volts.append(level + (previous - level) * np.exp(-offsets[:-1] / tau))
         previous = level
