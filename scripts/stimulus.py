@@ -108,9 +108,10 @@ SELECT_OHMS = "2k"     # output resistance of a sky130_fd_sc_hd flip-flop
 SELECT_EDGE = 10e-9
 
 
-WALK_HOLD = 1.2e-6         # a 63-code step settles to 0.002 LSB
+WALK_HOLD = 1.2e-6         # a 63-code step settles to 0.002 LSB at tt
 STEP_HOLD = 3e-6
 LARGE_STEP = 128           # codes of high-range step above which a walk code is held for STEP_HOLD
+STATIC_HOLD = 2e-6         # a 63-code step settles to 0.0001 LSB at slow_cold
 
 
 @dataclasses.dataclass(frozen=True)
@@ -137,19 +138,23 @@ def selects(code, low):
     return levels
 
 
-def walk_holds(codes, previous):
-    """Holds of each (code, low) in turn, from the code previous of the high range: a step of more than LARGE_STEP
-    codes of the high range is held for STEP_HOLD, any other for WALK_HOLD."""
+def walk_holds(codes, previous, hold=WALK_HOLD):
+    """Holds of each (code, low) in turn, from the code previous of the high range. A one-code step is held for
+    WALK_HOLD, a step of more than LARGE_STEP codes of the high range for STEP_HOLD, any other for hold."""
     holds = []
     for code, low in codes:
         level = code / 2 if low else code
-        holds.append(code_hold("walk", code, low, STEP_HOLD if abs(level - previous) > LARGE_STEP else WALK_HOLD))
+        step = abs(level - previous)
+        length = WALK_HOLD if step <= 1 else STEP_HOLD if step > LARGE_STEP else hold
+        holds.append(code_hold("walk", code, low, length))
         previous = level
     return holds
 
 
+# The static walk waits longer after its steps of up to 63 codes, because the last levels of the slow settling tail
+# move the DNL and gain figures by up to 0.004 LSB at slow_cold after 1.2 us.
 def static_holds(walk=STATIC_WALK):
-    return walk_holds(walk.codes, previous=walk.codes[0][0])
+    return walk_holds(walk.codes, previous=walk.codes[0][0], hold=STATIC_HOLD)
 
 
 def static_steps(walk=STATIC_WALK):
