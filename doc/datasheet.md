@@ -26,8 +26,22 @@ in the low range. With VREFN = 0.15 V and VREFP = 0.65 V:
 | high | 0 | 0.300 V | 1.299 V | 0.977 mV |
 | low | 1 | 0.300 V | 0.7995 V | 0.488 mV |
 
-A new code and range take effect together on the rising edge of clk, because all 42 selects are registered. rst_n
-clears the register at once, which puts every half on VREFN and the output at code 0.
+A new code and range take effect together on the rising edge of clk, because all 42 selects are registered.
+
+## MODES
+
+en is registered with the code, and rst_n clears it, so reset means off. Off, every half sits on VREFN, the
+references carry no current, and the buffer is switched off with its output held near vss by its own feedback
+divider (40 kOhm). The 10 uA into ibias keeps flowing, to vss.
+
+| Mode | rst_n | en at the last clk edge | Selects | Buffer | Output |
+|---|---|---|---|---|---|
+| reset | 0 | cleared | all 0 | off | near vss |
+| off | 1 | 0 | all 0 | off | near vss |
+| on | 1 | 1 | code and range | on | the code's level |
+
+At power-up rst_n is held low while the supply ramps, so the output stays near vss. After reset, en = 1 at a clk
+edge wakes the buffer, and the output rises to the level of the code loaded at that edge within the wake-up time.
 
 ## PORTS
 
@@ -35,12 +49,13 @@ clears the register at once, which puts every half on VREFN and the output at co
 |---|---|---|
 | code[9:0] | in | DAC code, straight binary, sampled on the rising edge of clk |
 | low_range | in | 1 selects the low range, sampled with the code |
+| en | in | 1 turns the DAC on, sampled with the code; 0 turns it off |
 | clk | in | update clock, 20 ns minimum period |
-| rst_n | in | asynchronous reset, low active, output to code 0 |
+| rst_n | in | asynchronous reset, low active; the DAC is off while it is low and until en = 1 is clocked in |
 | vrefp | in | upper reference, 0.65 V nominal |
 | vrefn | in | lower reference, 0.15 V nominal |
 | ibias | in | 10 uA bias current flowing into the pin |
-| out | out | buffered output |
+| out | out | buffered output, near vss when off |
 | vdd, vss | supply | 1.8 V core supply and ground |
 
 ## OPERATING CONDITIONS
