@@ -54,6 +54,12 @@ sweep: setup gds
 	-signoff sim benches/sweep.toml sweep model --corner tt,slow_cold --samples 2 -j 4 --out $(SWEEP)
 	$(PYTHON) -m scripts.sweep_report $(SWEEP) doc/long_sweep.md "make sweep at $(REVISION)"
 
+# OP-AMP OFFSET
+# Outside CI: 30 fixed seeds of the op-amp in the buffer's feedback at tt, judged by their sigma.
+.PHONY: offset
+offset:
+	signoff sim benches/offset.toml offset --corner tt --samples 30 -j 2
+
 # LOGIC BENCH AND RESET TEST
 logic:
 	$(PYTHON) -m scripts.logic $(BUILD)/logic
