@@ -2,7 +2,7 @@ firth-ladder resistor array alone: span ratio of the two ranges at the summing n
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/dac_array.spice
 .include ../spice/buffer.spice
-.include selects.inc
+.include array_stimulus.inc
 .param vdd=1.8 vrefp=0.65 vrefn=0.15 ibias=10u
 
 * SUPPLY, REFERENCES, BIAS
@@ -29,28 +29,21 @@ xbuffer sum_in out ibias vdd vdd 0 buffer
 rload out 0 10k
 cload out 0 20p
 
+* WALK
+* One transient holds code 0 and code 1023 of each range in turn, so only its first point is an operating point.
+* Each level is read 10 ns before its hold ends.
+.save v(sum)
+.options xmu=0.3 klu
+.tran 200n {array_end}
+
 .control
 set numdgt=12
-let vdd_level = @vsup[dc]
-compose codes values 0 1023 0 1023
-compose ranges values 0 0 1 1
-let levels = codes * 0
-
-let i = 0
-while i < length(codes)
-  let code = codes[i]
-  let low = ranges[i]
-  source benches/setcode.ngs
-  op
-  let levels[i] = v(sum)
-  let i = i + 1
-end
-
-let sum_code0_high = levels[0]
-let sum_code1023_high = levels[1]
-let sum_code0_low = levels[2]
-let sum_code1023_low = levels[3]
-let span_ratio = (levels[3] - levels[2]) / (levels[1] - levels[0])
+run
+meas tran sum_code0_high find v(sum) at=1.99u
+meas tran sum_code1023_high find v(sum) at=3.99u
+meas tran sum_code1023_low find v(sum) at=5.99u
+meas tran sum_code0_low find v(sum) at=7.99u
+let span_ratio = (sum_code1023_low - sum_code0_low) / (sum_code1023_high - sum_code0_high)
 print sum_code0_high sum_code1023_high sum_code0_low sum_code1023_low
 print span_ratio
 .endc

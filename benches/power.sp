@@ -33,15 +33,16 @@ compose ranges values 0 0 0 1 1 1
 let watts = codes * 0
 
 * STATES
-* Each state starts from its own operating point, so the window from 2 us on is settled.
+* Each state starts from its own operating point, so the window from 1 us on is settled. A 10 ns step over 6 us
+* gave the same figures to six digits at tt in twice the time.
 let i = 0
 while i < length(codes)
   let code = codes[i]
   let low = ranges[i]
   source benches/setcode.ngs
-  tran 10n 6u
+  tran 100n 3u
   let delivered = -v(vdd)*i(vsup) - v(refp_source)*i(vpos) - v(refn_source)*i(vneg) + v(ibias)*i(vbias)
-  meas tran state_watts avg delivered from=2u to=6u
+  meas tran state_watts avg delivered from=1u to=3u
   let watts[i] = state_watts
   let i = i + 1
 end
@@ -62,11 +63,11 @@ let code = 0
 let low = 0
 source benches/setcode.ngs
 alter von dc = 0
-tran 10n 6u
-meas tran vdd_amps avg i(vsup) from=2u to=6u
-meas tran vrefp_amps avg i(vpos) from=2u to=6u
-meas tran vrefn_amps avg i(vneg) from=2u to=6u
-meas tran out_volts avg v(out) from=2u to=6u
+tran 100n 3u
+meas tran vdd_amps avg i(vsup) from=1u to=3u
+meas tran vrefp_amps avg i(vpos) from=1u to=3u
+meas tran vrefn_amps avg i(vneg) from=1u to=3u
+meas tran out_volts avg v(out) from=1u to=3u
 let off_vdd_na = -vdd_amps * 1e9
 let off_vrefp_na = -vrefp_amps * 1e9
 let off_vrefn_na = -vrefn_amps * 1e9

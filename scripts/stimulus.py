@@ -1,7 +1,7 @@
 """Input waveforms of the benches, and the steps that their measurements read.
 
-Run as `python3 -m scripts.stimulus` to write benches/function_stimulus.inc, benches/settle_stimulus.inc and
-benches/static_stimulus.inc.
+Run as `python3 -m scripts.stimulus` to write benches/function_stimulus.inc, benches/settle_stimulus.inc,
+benches/static_stimulus.inc and benches/array_stimulus.inc.
 """
 
 import dataclasses
@@ -172,6 +172,18 @@ def static_include_text(walk=STATIC_WALK):
     return holds_include_text(static_holds(walk), "static")
 
 
+# ARRAY BENCH
+# The array's own bench holds the four ends of the two ranges in turn, so that only its first point needs an
+# operating point.
+
+ARRAY_CODES = ((0, HIGH), (CODES - 1, HIGH), (CODES - 1, LOW), (0, LOW))
+ARRAY_HOLD = 2e-6
+
+
+def array_holds():
+    return [code_hold("walk", code, low, ARRAY_HOLD) for code, low in ARRAY_CODES]
+
+
 # MODEL BENCH
 # One transient of the transistor core carries the block runs of the array and the buffer and then a walk of the
 # static bench's codes in both ranges, so that the model's parameters and the codes it is compared at come from one
@@ -264,6 +276,7 @@ def main(root=pathlib.Path(__file__).resolve().parent.parent):
     for name, walk in WALKS.items():
         (root / "benches" / f"{name}_stimulus.inc").write_text(include_text(walk, name))
     (root / "benches" / "static_stimulus.inc").write_text(static_include_text())
+    (root / "benches" / "array_stimulus.inc").write_text(holds_include_text(array_holds(), "array"))
     return 0
 
 
