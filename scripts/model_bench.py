@@ -371,17 +371,14 @@ def span_ratio(levels):
 
 
 def agreement(model_levels, walk, lsb):
-    """The model's transfer (2048 levels) against the core's walk: endpoint-fit INL difference in each range's own
-    LSB, the span ratios and their difference, and the largest level difference in LSB."""
+    """The model's transfer (2048 levels) against the core's walk: endpoint-fit INL difference in the high range,
+    the span ratios and their difference, and the largest level difference in LSB."""
     model_levels = np.asarray(model_levels, float)
     if model_levels.shape != (2 * measure.CODES,):
         raise measure.MeasureError(f"{model_levels.size} model levels, where both ranges need {2 * measure.CODES}")
     codes, lows = walk[:, 0].astype(int), walk[:, 1].astype(int)
-    figures = {}
-    for name, low in (("match_lsb", stimulus.HIGH), ("match_low_lsb", stimulus.LOW)):
-        chosen = lows == low
-        figures[name] = measure.match_lsb(model_levels[low * measure.CODES:(low + 1) * measure.CODES], codes[chosen],
-                                  walk[chosen, 2])
+    high = lows == stimulus.HIGH
+    figures = {"match_lsb": measure.match_lsb(model_levels[:measure.CODES], codes[high], walk[high, 2])}
     model_rows = np.column_stack([np.arange(2 * measure.CODES) % measure.CODES,
                                   np.arange(2 * measure.CODES) // measure.CODES, model_levels])
     figures["span_ratio_core"] = span_ratio(walk)

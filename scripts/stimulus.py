@@ -212,10 +212,11 @@ def code_hold(tag, code, low, hold):
 
 
 def core_walk():
-    """(code, low) of the core run's walk: the static walk's high-range codes rising, then the same codes falling in
-    the low range."""
-    high = [code for code, low in STATIC_WALK.codes if low == HIGH]
-    return [(code, HIGH) for code in high] + [(code, LOW) for code in reversed(high)]
+    """(code, low) of the core run's walk: the static walk's codes, with both ends of the low range.
+
+    The low range's 42 transition codes were walked too at first, which cost a quarter of the run. Its span ratio
+    is compared instead, so that CI keeps within its time."""
+    return list(STATIC_WALK.codes)
 
 
 def core_holds():

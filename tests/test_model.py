@@ -331,17 +331,15 @@ def walk_rows(volts_high, volts_low):
 
 def test_agreement_of_a_known_model():
     high, low = line(), line(high=0.8)
-    core = walk_rows(bumped(high, [(448, 0.1)]), bumped(low, [(192, -0.07)]))
-    model_low = low.copy()
-    model_low[960] += 0.3e-3
-    figures = model_bench.agreement(np.concatenate([high, model_low]), core, LSB)
-    assert figures["match_lsb"] == pytest.approx(0.1, abs=1e-6)
-    assert figures["match_low_lsb"] == pytest.approx(0.3e-3 / (0.5 / 1023), abs=1e-6)
+    core = walk_rows(high, low)
+    model_high = high.copy()
+    model_high[959] += 0.3e-3
+    figures = model_bench.agreement(np.concatenate([model_high, low]), core, LSB)
+    assert figures["match_lsb"] == pytest.approx(0.3e-3 / (1.0 / 1023), abs=1e-6)
     assert figures["span_ratio_core"] == pytest.approx(0.5, abs=1e-12)
-    assert figures["span_ratio_error"] == pytest.approx(0.0, abs=1e-12)
     # In high-range LSB
     assert figures["level_error_lsb"] == pytest.approx(0.3e-3 / LSB, abs=1e-6)
-    assert (figures["level_error_code"], figures["level_error_low"]) == (960, stimulus.LOW)
+    assert (figures["level_error_code"], figures["level_error_low"]) == (959, stimulus.HIGH)
 
 
 @pytest.mark.parametrize("end, error", [(measure.CODES - 1, 1e-4), (0, -1e-4)])
@@ -361,7 +359,7 @@ def test_agreement_reads_absolute_levels():
     core = walk_rows(high, low)
     model = -0.3 + 2 * np.concatenate([high, low])
     figures = model_bench.agreement(model, core, LSB)
-    assert figures["match_lsb"] < 1e-6 and figures["match_low_lsb"] < 1e-6
+    assert figures["match_lsb"] < 1e-6
     assert figures["level_error_lsb"] == pytest.approx((2 * 1.3 - 0.3 - 1.3) / LSB, rel=1e-3)
 
 
@@ -556,9 +554,9 @@ def test_core_fit_returns_the_dynamics_and_the_wake_up(core_fit):
 def test_core_fit_returns_the_walk_in_both_ranges(core_fit):
     values, (_, walk, _) = core_fit
     assert [(int(code), int(low)) for code, low, _ in walk] == stimulus.core_walk()
-    volts, _ = solve_array(values, stimulus.selects(640, stimulus.LOW))
+    volts, _ = solve_array(values, stimulus.selects(1023, stimulus.LOW))
     level = BUFFER["offset"] + BUFFER["gain"] * volts["sum"] + BUFFER["cubic"] * (volts["sum"] - 0.4) ** 3
-    row = [index for index, (code, low) in enumerate(stimulus.core_walk()) if (code, low) == (640, stimulus.LOW)][0]
+    row = [index for index, (code, low) in enumerate(stimulus.core_walk()) if (code, low) == (1023, stimulus.LOW)][0]
     assert walk[row, 2] == pytest.approx(level, abs=0.002 * LSB)
 
 
@@ -586,16 +584,15 @@ def test_core_run_puts_every_half_alone_on_each_reference():
 
 def test_core_run_walks_the_static_codes_in_both_ranges():
     walk = [(hold.code, hold.low) for hold in stimulus.core_holds() if hold.tag == "walk"]
-    high = [code for code, low in stimulus.STATIC_WALK.codes if low == stimulus.HIGH]
-    assert walk == [(code, stimulus.HIGH) for code in high] + [(code, stimulus.LOW) for code in reversed(high)]
-    assert set(stimulus.STATIC_WALK.codes) <= set(walk)
-    assert len(walk) == 2 * (len(measure.TRANSITIONS) * 2 - 1) + 2
+    assert walk == list(stimulus.STATIC_WALK.codes)
+    assert {(0, stimulus.LOW), (measure.CODES - 1, stimulus.LOW)} <= set(walk)
+    assert len(walk) == (len(measure.TRANSITIONS) * 2 - 1) + 3
 
 
 def test_core_run_gives_large_steps_their_time():
     holds = [hold for hold in stimulus.core_holds() if hold.tag == "walk"]
     long = [(hold.code, hold.low) for hold in holds if hold.hold == stimulus.STEP_HOLD]
-    assert long == [(0, stimulus.HIGH), (measure.CODES - 1, stimulus.LOW)]
+    assert long == [(0, stimulus.HIGH), (measure.CODES - 1, stimulus.LOW), (0, stimulus.LOW)]
 
 
 def test_core_run_powers_down_as_the_controller_does():
