@@ -58,6 +58,18 @@ names another corner.
   point of that sample's deck at tt, run by hand, shows 4.9 mV of threshold difference between the input pair's
   two devices, about 4 sigma of the 1.42 mV input sigma from 30 hand runs of the op-amp alone. A larger input pair
   would bring it in, at a cost in bandwidth and phase margin, and waits for later work.
+- **Four times the pair's area cost 3.3 degrees at fast_hot**, not the planned 1.5, because its gate capacitance at
+  inn sees Rf and Rg in parallel (10 kOhm). A nulling resistor of about 5 kOhm and fold cascodes of 24 um win it
+  back (76.1 degrees at fast_hot, stability bench).
+- **85 mV of load-mirror degeneration took too much headroom.** At fs_hot it starved xp3 (open-loop gain 87.1 to
+  81.7 dB), and at slow_cold it left xn4 about 0 mV of margin, so a 1 V falling step undershot by 11 to 16 mV. The
+  mirror now drops 71 mV, the pcas diode has a matching resistor and is stronger, and xp3 and xp4 are 1 um long with
+  the same gate area.
+- **The offset goal is out of reach of the planned areas.** The kit's mismatch coefficient for the LVT pair gives
+  0.91 mV of threshold sigma at W = 96 um and L = 3 um, so the pair at four times its old area alone leaves about
+  0.88 mV of the 0.951 mV that 30 seeds at tt read (`make offset`). Six times its area read 0.755 mV and cost about
+  2 degrees more margin at fast_hot, under the 76-degree rule. The design review's estimate (R18) assumed a pair
+  that matched better than the kit's coefficient gives.
 - **Gain at fast_hot and 0.3 V out.** Open-loop gain read 75 dB because the input pair sits near triode at 0.15 V
   in. The pair was lengthened to 1.5 um, the sinks to 4 um, and the fold bias retuned. It now reads 80.7 dB.
 - **Sink flicker noise.** The NMOS current sinks of the fold gave 88 nV/rtHz at the input and 179 nV/rtHz at the
@@ -93,6 +105,15 @@ names another corner.
   The walk now visits code 1023 of the low range first, so no step is larger than half the span.
 - **The noise analysis aborted.** ngspice's .noise needs an AC value on its input source. vpos now carries ac 1.
   ngspice's meas does not read noise plots, so the figures are read off the frequency grid, which the deck checks.
+- **Short static holds left a settling tail.** Holding every code of the static walk for 1.2 us, as the model
+  bench's walk does, read levels up to 0.0043 LSB low after the 63-code steps at slow_cold (no mismatch, against
+  the 2 us walk), which moved the DNL figure by 0.0037 LSB. The walk keeps 2 us after every step of more than one
+  code and 1.2 us after a one-code step, and then reads within 0.0004 LSB of the 2 us walk.
+- **Transient length drives the run time on this extraction, not the operating points.** A 6 us state of the power
+  bench took 21 s and its operating point 5.6 s at tt. Each state now runs 3 us with a 100 ns step and reads its
+  average from 1 us on, with the same six figures to five digits. The function walk runs at a 400 kHz update clock
+  with a 50 ns largest step, and the array bench is one transient of its four levels in place of four operating
+  points.
 
 ## Layout of the array
 
@@ -125,7 +146,31 @@ and from hand runs of the power deck at tt.
   For the rest of the ramp the output sits about 15 mV high, because the first stage must carry the Miller
   capacitor's current as its output follows the supply (6.1 pF at 0.18 V/us is 1.1 uA, about 9 mV at the input).
   It reaches 0.300 V within 0.5 us of the end of the ramp. The function bench prints the peak at every corner.
-  A fix, such as a pull-up on the first-stage output until the fold bias is up, waits for later work.
+  Release 1.1 closes this with the power-down mode below: reset means off, and the output device's gate is pulled
+  to vdd while off.
+
+## Power-down
+
+These come from runs of the buffer alone on its schematic (scratch decks with a 10 us supply ramp, on held at 0 V
+and 10 uA into ibias from t = 0, and wake-ups from on's edge) at tt, slow_cold, fast_hot and fs_hot, and from the
+stability, settle and power benches while the switches were added.
+
+- **The divider alone did not hold the output.** With only Rf + Rg to vss, the output rose 13 to 15 mV during the
+  ramp, against our bound of 10 mV. A switch from out to vss, driven by the complement of on, now holds it under
+  4 mV.
+- **A spike of 13 to 15 mV near 0.2 us into the ramp.** It was xno's channel charge (l = 4 um) taken from out as the
+  10 uA lifted ibias while vdd was still near 0. An RC or a clamp on xno's gate failed at the hot corners, because
+  xpo conducts at 0.1 to 0.2 V of supply unless xno holds out. NMOS mirrors of l = 1.5 um bring the spike to 3.7 to
+  4.5 mV.
+- **The LVT pull-ups leaked into their nodes when on.** About 0.74 uA into first at fs_hot gave 2.6 to 6.9 mV of
+  systematic offset at the hot corners, and pull-ups small enough to stop it let the ramp reach 42 to 126 mV. The
+  pull-ups now hang from the complement of on rather than from vdd, so they see no drain-source voltage when on.
+- **The wake-up overshot by 62 to 98 mV.** The tail came up about 0.8 us before the fold sinks, whose 32 pF of gate
+  charge only 10 uA fills, so it flooded the fold nodes and cut off the mirror side. A pull-down on the mirror node
+  helped but added 140 nA of off current. The tail is now mirrored from nsink, so it cannot lead the sinks, and the
+  overshoot is under 0.02 mV.
+- **Settling slipped to 1.007 us at slow_cold** because the new bias path left the tail about 3 % low. A reference
+  finger 4 % narrower than a tail finger (xpb5, w = 23 um) gives 0.975 us.
 
 ## Controller and co-simulation
 
@@ -139,6 +184,12 @@ and from hand runs of the power deck at tt.
   failed. The Makefile renames the library, and the rename fails when nothing was built.
 - **d_cosim counts vector bits from the top.** The first node of each bridge list is the top bit of the vector, so
   the drive subcircuit lists code9 first and clk last.
+- **The logic bench lost its lines when en arrived.** With en added to dac_ctrl, the Verilator bench, which never
+  drove it, read 10,531,982 failures because every output stayed off, and the Icarus reset test did not elaborate
+  because its wildcard port connection found no en. Both drive en now, and their reference model and coverage
+  include it.
+- **The derate test broke under a parent make.** It resolves the flow's SDC through make, and the flags that a
+  parent make passes down made make print directory lines. The test clears them and passes --no-print-directory.
 
 ## Model
 
@@ -155,3 +206,15 @@ and from hand runs of the power deck at tt.
 - **floor() lags one point in a DC sweep.** With the selects decoded from a swept code by floor(), ngspice repeated
   one code and skipped the next at codes 960 and 1017 to 1023 of the first sweep, because an expression with zero
   derivative keeps the previous point's value. The decoder in the model bench's DC deck uses comparisons only.
+- **OpenVAF refuses timer as a node name**, because it is a keyword of the language. The wake-up node is called ramp.
+- **The ideal codes' spectrum lost its last point.** The resampled ideal wave ended one grid point short of its
+  window. The ideal levels are now taken directly on the grid.
+- **sfdr_added accepted a flat wave**, because it compared a zero harmonic with a zero ideal one. It now refuses a
+  wave that carries less than 1e-3 of the ideal fundamental.
+- **The compiled model's bow test read 0.14 LSB in the low range against 0.10** once the model decks held the 1 Ohm
+  source resistors. The test now compares with the node equation that includes them.
+- **The low range's 42 transition codes cost a quarter of the core run.** Walking them beside the high range's took
+  the model run at tt from about 3.0 to 4.0 minutes on the machine here (1147 of 4516 time points), which the CI
+  budget could not carry at 16 runs. The core run keeps both ends of the low range, and the model bench compares
+  the low range by its span ratio.
+
