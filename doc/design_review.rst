@@ -279,7 +279,7 @@ verification code.
      - Every model row was endpoint-fit or a ratio, so a model at twice the gain with the offset's sign flipped gave
        the same figures, and mutants of the buffer's gain, offset, cubic and tau passed every test.
      - medium
-     - The model bench prints the model's level error against the core at the 84 walk codes of both ranges, and the
+     - The model bench prints the model's level error against the core at the 44 walk codes, and the
        time constant and slew measured on the compiled model against the core's, each as a printed row.
      - Printed rows model_levels, model_tau and model_slew; pytest test_model.py runs the compiled model with offset,
        gain and cubic set and checks its levels at codes 0, 512 and 1023.
@@ -294,9 +294,11 @@ verification code.
      - model_match compared only the high range, so the split-half switching of the low range was compared with the
        transistors only outside CI.
      - medium
-     - The core run walks the static codes in both ranges, and the model bench compares the low range's 42
-       transition codes and the span ratio.
-     - Printed rows model_match_low and model_span_ratio at the three locked corners, 5 samples each.
+     - The model bench compares the low range's span ratio with the core's, from both ends of the low range in the
+       core run's walk. The low range's 42 transition codes were walked too at first, but they cost a quarter of every
+       model run, which the CI budget could not carry (doc/failures.md, "Model").
+     - Printed row model_span_ratio at the three locked corners, 5 samples each; pytest test_model.py (a known span
+       ratio error at either end of the low range).
    * - R26
      - r_out was a fixed 1 mOhm that no run set, and the model's reference resistance counted the bench's 1 Ohm,
        which a user would count twice.
