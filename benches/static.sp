@@ -26,9 +26,10 @@ cload out 0 20p
 * WALK
 * One transient holds each code in turn, so only its first point needs an operating point. xmu below 0.5 damps
 * the ringing that long trapezoidal steps leave on a held level. KLU halves the run time on the extracted array
-* and gives the same levels within 1e-8 LSB.
+* and gives the same levels within 1e-8 LSB. trtol=20 takes about a fifth fewer steps, with every held level within
+* 8e-5 LSB of the default's (tt sample 1, and slow_cold without mismatch).
 .save v(out)
-.options xmu=0.3 klu
+.options xmu=0.3 klu trtol=20
 .tran 200n {static_end}
 
 .control

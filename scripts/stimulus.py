@@ -36,7 +36,7 @@ FUNCTION_WALK = Walk(
     powered=10e-6, release=20.6e-6, wake=22.5e-6, first_hold=12.5e-6)
 
 # The settling bench has no supply ramp, so it needs no more than one period of reset
-SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=1e-6, release=1.9e-6, wake=5e-6, first_hold=10e-6)
+SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=1e-6, release=1.9e-6, wake=5e-6, first_hold=5e-6)
 
 
 def edges(walk):
