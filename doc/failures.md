@@ -114,6 +114,10 @@ names another corner.
   average from 1 us on, with the same six figures to five digits. The function walk runs at a 400 kHz update clock
   with a 50 ns largest step, and the array bench is one transient of its four levels in place of four operating
   points.
+- **A 100 ns largest step rang on the function walk's levels.** It read range_glitch at 0.040 LSB in place of
+  0.0066 LSB and the wake-up overshoot at 0.012 LSB in place of 0.0003 LSB (tt), which is trapezoidal ringing and
+  not the circuit, so the walk keeps 50 ns. At 50 ns every figure matched the 20 ns run within 4 ns of wake-up and
+  0.01 mV of peak.
 
 ## Layout of the array
 
