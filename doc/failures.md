@@ -65,11 +65,20 @@ names another corner.
   81.7 dB), and at slow_cold it left xn4 about 0 mV of margin, so a 1 V falling step undershot by 11 to 16 mV. The
   mirror now drops 71 mV, the pcas diode has a matching resistor and is stronger, and xp3 and xp4 are 1 um long with
   the same gate area.
-- **The offset goal is out of reach of the planned areas.** The kit's mismatch coefficient for the LVT pair gives
-  0.91 mV of threshold sigma at W = 96 um and L = 3 um, so the pair at four times its old area alone leaves about
+- **The planned areas left the offset over its goal.** The kit's mismatch coefficient for the LVT pair gives
+  0.91 mV of threshold sigma at W = 96 um and L = 3 um, so the pair at four times its old area alone left about
   0.88 mV of the 0.951 mV that 30 seeds at tt read (`make offset`). Six times its area read 0.755 mV and cost about
   2 degrees more margin at fast_hot, under the 76-degree rule. The design review's estimate (R18) assumed a pair
   that matched better than the kit's coefficient gives.
+- **Eight times the pair's area read 0.705 mV and 70.4 degrees at fast_hot.** The larger pair's gm raised the
+  crossover from 1.74 to 1.98 MHz. Four times the area on the sink and load resistors as well gave 0.719 mV on the
+  same 30 seeds. The pair at ten times its old area (m = 5) reads 0.655 mV, with the nulling resistor at about
+  8 kOhm and the fold cascodes at 36 um to win back the margin (76.15 degrees at fast_hot).
+- **Twice the load mirror's area cost 4 degrees.** Its lower pole needed a nulling resistor long enough to slow
+  settling to 1.045 us at slow_cold, so the mirror kept its size. A longer nulling resistor alone also slows
+  settling (0.990 us at l = 16.5 um), so the fold cascodes were widened to allow l = 15.8 um (0.975 us).
+- **Fold cascodes of 48 um made the wake-up overshoot 0.71 mV** at fast_hot with 0.65 V in, and 40 um still 0.37 mV.
+  At 36 um it is 0.0002 mV.
 - **Gain at fast_hot and 0.3 V out.** Open-loop gain read 75 dB because the input pair sits near triode at 0.15 V
   in. The pair was lengthened to 1.5 um, the sinks to 4 um, and the fold bias retuned. It now reads 80.7 dB.
 - **Sink flicker noise.** The NMOS current sinks of the fold gave 88 nV/rtHz at the input and 179 nV/rtHz at the
