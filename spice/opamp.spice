@@ -10,13 +10,13 @@ xnb1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 m=2 mult=2 ad=1.305
 xnb2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 m=2 mult=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 10 uA for the load cascode gate
 xpb0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 10 uA diode
 xpb1 pcas pcas pcas_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; leaves 0.12 to 0.17 V across xp3 and xp4 after their source drop
-xrb1 vdd pcas_source vdd sky130_fd_pr__res_high_po w=1.95 l=84.2 m=2 mult=2 ; copies the 71 mV of xrl1 and xrl2
+xrb1 vdd pcas_source vdd sky130_fd_pr__res_high_po w=1.95 l=41.5 ; copies the 71 mV of xrl1 and xrl2
 xpb2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 5 uA
 xnb3 ncas ncas ncas_source vss sky130_fd_pr__nfet_01v8 w=0.8 l=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; weak diode, fold nodes 0.26 to 0.31 V
 xrb3 ncas_source vss vss sky130_fd_pr__res_high_po w=0.69 l=29 ; 71 mV at 5 uA, tracks the sink degeneration drop
 xpb3 nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 10 uA
 xnb4 nsink nsink nsink_source vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=2 mult=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; half of one sink
-xrb4 nsink_source vss vss sky130_fd_pr__res_high_po w=1.95 l=84.2 m=2 mult=2 ; 71 mV at 10 uA, matches the sink resistors
+xrb4 nsink_source vss vss sky130_fd_pr__res_high_po w=1.95 l=41.5 ; 71 mV at 10 uA, matches the sink resistors
 
 * The tail is mirrored from nsink, so that it cannot come up before the fold
 * sinks at wake-up. Ahead of them it flooded the fold nodes, and the output
@@ -28,23 +28,23 @@ xpb5 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.
 
 * INPUT PAIR AND TAIL
 xpt tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 21 uA at tt, 0.18 V across it at 0.65 V in and slow_cold
-xp1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 m=5 mult=5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; W/L of 32 at ten times the original area, the main offset share, well at vdd
-xp2 fold2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 m=5 mult=5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; matches xp1
+xp1 fold1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 m=2 mult=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; W/L of 32 at four times the area for offset, well at vdd
+xp2 fold2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 m=2 mult=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; matches xp1
 
 * FOLDED CASCODE
 * The sinks are degenerated and large because their 1/f noise otherwise
 * dominates the input noise at 10 kHz.
 xn1 fold1 nsink sink1 vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=4 mult=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 20 uA, the whole tail plus the branch
-xrs1a sink1 vss vss sky130_fd_pr__res_high_po w=1.95 l=84.2 m=2 mult=2 ; two in parallel, 71 mV at 20 uA, 32 times the area of w=0.69 for matching
-xrs1b sink1 vss vss sky130_fd_pr__res_high_po w=1.95 l=84.2 m=2 mult=2 ; second of the pair
+xrs1a sink1 vss vss sky130_fd_pr__res_high_po w=1.95 l=41.5 ; two in parallel, 71 mV at 20 uA, eight times the area of w=0.69 for matching
+xrs1b sink1 vss vss sky130_fd_pr__res_high_po w=1.95 l=41.5 ; second of the pair
 xn2 fold2 nsink sink2 vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=4 mult=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; matches xn1
-xrs2a sink2 vss vss sky130_fd_pr__res_high_po w=1.95 l=84.2 m=2 mult=2 ; matches xrs1a
-xrs2b sink2 vss vss sky130_fd_pr__res_high_po w=1.95 l=84.2 m=2 mult=2 ; matches xrs1b
-xn3 first ncas fold1 vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; wide for the fold pole under the larger pair, at 40 and more the wake-up overshoots at fast_hot
-xn4 mirror ncas fold2 vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; matches xn3
-xrl1 vdd load1_source vdd sky130_fd_pr__res_high_po w=1.95 l=84.2 m=2 mult=2 ; 71 mV at 10 uA, degeneration in place of more gate area, long units for matching
+xrs2a sink2 vss vss sky130_fd_pr__res_high_po w=1.95 l=41.5 ; matches xrs1a
+xrs2b sink2 vss vss sky130_fd_pr__res_high_po w=1.95 l=41.5 ; matches xrs1b
+xn3 first ncas fold1 vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; wide to keep the fold pole far above crossover
+xn4 mirror ncas fold2 vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matches xn3
+xrl1 vdd load1_source vdd sky130_fd_pr__res_high_po w=1.95 l=41.5 ; 71 mV at 10 uA, degeneration in place of more gate area
 xp3 load1 mirror load1_source vdd sky130_fd_pr__pfet_01v8 w=32 l=1 m=6 mult=6 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; standard VT keeps xp6 saturated when hot, short L keeps xn4 saturated when cold
-xrl2 vdd load2_source vdd sky130_fd_pr__res_high_po w=1.95 l=84.2 m=2 mult=2 ; matches xrl1
+xrl2 vdd load2_source vdd sky130_fd_pr__res_high_po w=1.95 l=41.5 ; matches xrl1
 xp4 load2 mirror load2_source vdd sky130_fd_pr__pfet_01v8 w=32 l=1 m=6 mult=6 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; matches xp3
 xp5 first pcas load1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; long for gain at fast_hot, 0.3 V out
 xp6 mirror pcas load2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matches xp5
@@ -54,7 +54,7 @@ xpo out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=12 mult=12 ad=2.9 a
 xno out ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 m=20 mult=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 100 uA, saturated at 0.3 V out
 
 * MILLER COMPENSATION
-xrz first zero vss sky130_fd_pr__res_high_po w=0.69 l=15.8 ; about 8 kOhm, zero low enough for 76 degrees at fast_hot, longer slows settling at slow_cold
+xrz first zero vss sky130_fd_pr__res_high_po w=0.69 l=10 ; about 5 kOhm, left-half-plane zero below the second pole
 xcc out zero sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=4 mult=4 ; 6.1 pF, four plates within the 30 um limit
 
 * POWER-DOWN
