@@ -88,11 +88,14 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The array's configuration runs beside the models configuration, whose fault step leaves most cores idle. Its
-# output is printed when both have ended, and either verdict can fail the target.
+# The array's configuration runs beside the models configuration on two of the cores, so that the two never ask
+# for more cores than the machine has. Its output is printed when both have ended, and either verdict can fail
+# the target.
+JOBS := $(shell nproc)
+MODEL_JOBS := $(shell n=$(JOBS); echo $$(( n > 3 ? n - 2 : 1 )))
 signoff: gds
-	signoff run $(ARRAY_CONFIG) > $(BUILD)/signoff_array.log 2>&1 & array=$$!; \
-	signoff run $(CONFIG); models=$$?; \
+	signoff run $(ARRAY_CONFIG) -j 2 > $(BUILD)/signoff_array.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG) -j $(MODEL_JOBS); models=$$?; \
 	wait $$array; array_status=$$?; \
 	cat $(BUILD)/signoff_array.log; \
 	test $$models -eq 0 && test $$array_status -eq 0

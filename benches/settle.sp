@@ -32,7 +32,7 @@ rload out 0 10k
 cload out 0 20p
 
 .save v(out)
-.tran 5n 15u 0 5n
+.tran 5n 15u 0 10n
 
 * KLU halves the run time on the extracted array, with the same figures.
 .options klu

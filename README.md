@@ -206,21 +206,32 @@ The open items, with their reasons, are in signoff/pending, which CI prints.
 ## USE
 
 doc/datasheet.md is the IP's datasheet. The IP needs its references from sources of at most 1 Ohm each. The array
-draws a code-dependent current from VREFP and returns it through VREFN, up to 30.9 uA at fast_hot at code 1023 of
+draws a code-dependent current from VREFP and returns it through VREFN, up to IREF_MAX at fast_hot at code 1023 of
 the low range (model bench of the CI run above, extracted array), and by analysis a series resistance bends the
-transfer by about 0.02 LSB per ohm in the high range. The bias is 10 uA
-flowing into the ibias pin. The output powers up at code 0 (0.3 V) while rst_n is held low. While the supply
-ramps, the output can rise by up to 0.28 V above that level (printed row powerup_excursion, above).
+transfer by about 0.02 LSB per ohm in the high range. The bias is 10 uA flowing into the ibias pin.
+
+en is registered with the code on clk and cleared by rst_n, so reset means off. Off, every half sits on VREFN, the
+references carry no current, the buffer is switched off, and the output is held near vss. At power-up rst_n is held
+low while the supply ramps, and the output stays within 10 mV of vss (row powerup_peak). en = 1 at a clk edge after
+reset wakes the buffer, and the output reaches the level of the code loaded at that edge within 10 us (row
+wakeup).
+
+| Mode | rst_n | en at the last clk edge | Selects | Buffer | Output |
+|---|---|---|---|---|---|
+| reset | 0 | cleared | all 0 | off | near vss |
+| off | 1 | 0 | all 0 | off | near vss |
+| on | 1 | 1 | code and range | on | the code's level |
 
 | Port | Dir | Description |
 |---|---|---|
 | code[9:0] | in | DAC code, straight binary, sampled on the rising edge of clk |
 | low_range | in | 1 selects the low range, sampled with the code |
+| en | in | 1 turns the DAC on, sampled with the code; 0 turns it off |
 | clk | in | update clock, 20 ns minimum period |
-| rst_n | in | asynchronous reset, low active, output to code 0 |
+| rst_n | in | asynchronous reset, low active; the DAC is off while it is low and until en = 1 is clocked in |
 | vrefp, vrefn | in | references, 0.65 V and 0.15 V nominal |
 | ibias | in | 10 uA bias current into the pin |
-| out | out | buffered output, 10 kOhm to ground in parallel with 20 pF |
+| out | out | buffered output, 10 kOhm to ground in parallel with 20 pF; near vss when off |
 | vdd, vss | supply | 1.8 V +-10 %, -40 to 85 C |
 
 ## BUILD AND TEST
@@ -232,13 +243,13 @@ project's sign-off tool. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the list in
 signoff/pending.
 
-Two commands do all the set-up on a fresh machine (the Python packages and the co-simulation library, built from
-the RTL by Verilator):
+Two commands do all the set-up on a fresh machine (the Python packages, the co-simulation library built from the RTL
+by Verilator, and the array's layout):
 
 | Command | What it runs |
 |---|---|
-| `make function` | the main job: the whole circuit at the typical corner, from power-up through the code walk |
-| `make test` | the tests: pytest, then `make gds`, `signoff run signoff/dac_array.toml`, `signoff run signoff/firth_ladder.toml`, and the open items |
+| `make function` | the main job: the whole circuit at the typical corner, from the supply ramp through the wake-up and the code walk, then a plot of the output against the ideal levels, whose path it prints (build/function/function_walk.png) |
+| `make test` | the tests: pytest, then `make gds`, `signoff run signoff/dac_array.toml` beside `signoff run signoff/firth_ladder.toml`, and the open items |
 
 Other targets, none of them run by CI:
 
@@ -247,12 +258,14 @@ Other targets, none of them run by CI:
 | `make model` | the model bench at tt |
 | `make logic` | the logic bench and the reset test, into build/logic |
 | `make flow` | the OpenROAD flow of dac_ctrl and its figures, into build/flow |
+| `make offset` | 30 fixed seeds of the op-amp in the buffer's feedback at tt, and the sigma of its input offset |
 | `make sweep` | every code of both ranges on the transistor core at tt and slow_cold, samples 1 and 2, beside the model bench, then doc/long_sweep.md (about 30 minutes on 4 cores) |
-| `make plots` | settle at tt, slow_cold and fast_hot, stability and noise at tt, the model bench at tt, then the datasheet plots in doc/ |
+| `make plots` | function at tt, settle at tt, slow_cold and fast_hot, stability and noise at tt, the model bench at tt, then the datasheet plots in doc/ |
 
-CI runs `bash .ci/run`, which installs what is missing and calls `make test`. One bench at one corner runs with
-`signoff sim signoff/firth_ladder.toml BENCH --corner tt` (add `--samples 0` to skip mismatch). `make gds` writes
-the array's layout to build/gds/dac_array.gds, and `make picture` renders doc/dac_array_layout.png from it.
+CI runs `bash .ci/run`, which installs what is missing, runs `make function` as a new user would, and then calls
+`make test`. One bench at one corner runs with `signoff sim signoff/firth_ladder.toml BENCH --corner tt` (add
+`--samples 0` to skip mismatch). `make gds` writes the array's layout to build/gds/dac_array.gds, and `make picture`
+renders doc/dac_array_layout.png from it.
 
 ## LAYOUT OF THE PROJECT
 

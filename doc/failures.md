@@ -72,8 +72,14 @@ names another corner.
   that matched better than the kit's coefficient gives.
 - **Eight times the pair's area read 0.705 mV and 70.4 degrees at fast_hot.** The larger pair's gm raised the
   crossover from 1.74 to 1.98 MHz. Four times the area on the sink and load resistors as well gave 0.719 mV on the
-  same 30 seeds. The pair at ten times its old area (m = 5) reads 0.655 mV, with the nulling resistor at about
-  8 kOhm and the fold cascodes at 36 um to win back the margin (76.15 degrees at fast_hot).
+  same 30 seeds. The pair at ten times its old area (m = 5) read 0.655 mV, with the nulling resistor at about
+  8 kOhm and the fold cascodes at 36 um to win back the margin (76.15 degrees at fast_hot), and it met every
+  kept limit in runs of the buffer alone and of the stability, settle, noise and power benches.
+- **That third attempt overshot at wake-up in the whole circuit.** In the CI run of commit ee2e739 the function
+  bench read a wake-up overshoot of 52 LSB at fast_hot and 44 LSB at fs_hot (the output reached 1.350 V on its way
+  to 1.299 V), against 0.009 LSB for the four-times pair. The buffer-alone decks had woken with the input already
+  at its level, where the whole circuit switches the selects and on on one edge, so the first stage starts
+  saturated. The release keeps the four-times pair, and the offset goal stays open with its three attempts.
 - **Twice the load mirror's area cost 4 degrees.** Its lower pole needed a nulling resistor long enough to slow
   settling to 1.045 us at slow_cold, so the mirror kept its size. A longer nulling resistor alone also slows
   settling (0.990 us at l = 16.5 um), so the fold cascodes were widened to allow l = 15.8 um (0.975 us).
@@ -127,6 +133,9 @@ names another corner.
   0.0066 LSB and the wake-up overshoot at 0.012 LSB in place of 0.0003 LSB (tt), which is trapezoidal ringing and
   not the circuit, so the walk keeps 50 ns. At 50 ns every figure matched the 20 ns run within 4 ns of wake-up and
   0.01 mV of peak.
+- **The settle bench's 5 ns step was finer than it needs.** A 10 ns largest step reads the settling time within 1 ns
+  of the 5 ns run at slow_cold and fast_hot (0.9743 against 0.9746 us, 0.7069 against 0.7077 us) in about two
+  thirds of the time.
 
 ## Layout of the array
 
