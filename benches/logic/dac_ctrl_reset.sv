@@ -47,6 +47,17 @@ module dac_ctrl_reset;
     samples++;
   endtask
 
+  // One clock cycle with known inputs; off, the controller must hold every line at 0.
+  task automatic clocked_cycle(input logic level);
+    code = $random(seed);
+    low_range = $random(seed);
+    en = level;
+    #2 clk = 1'b1;
+    #1 sample(level ? "after an edge with en = 1" : "after an edge with en = 0", !level);
+    #2 clk = 1'b0;
+    #1 sample(level ? "after an edge with en = 1" : "after an edge with en = 0", !level);
+  endtask
+
   initial begin
     // UNKNOWN INPUTS
     clk = 1'bx;
@@ -89,26 +100,10 @@ module dac_ctrl_reset;
     end
 
     // FIRST EDGES WITH EN LOW
-    repeat (OFF_CYCLES) begin
-      code = $random(seed);
-      low_range = $random(seed);
-      en = 1'b0;
-      #2 clk = 1'b1;
-      #1 sample("after an edge with en = 0", 1);
-      #2 clk = 1'b0;
-      #1 sample("after an edge with en = 0", 1);
-    end
+    repeat (OFF_CYCLES) clocked_cycle(1'b0);
 
     // EDGES WITH EN HIGH
-    repeat (ON_CYCLES) begin
-      code = $random(seed);
-      low_range = $random(seed);
-      en = 1'b1;
-      #2 clk = 1'b1;
-      #1 sample("after an edge with en = 1", 0);
-      #2 clk = 1'b0;
-      #1 sample("after an edge with en = 1", 0);
-    end
+    repeat (ON_CYCLES) clocked_cycle(1'b1);
 
     if (samples != SAMPLES) $fatal(1, "%0d samples of %0d", samples, SAMPLES);
     $display("set_lines = %0d", set_lines);

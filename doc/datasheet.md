@@ -186,17 +186,18 @@ has no vdd or ibias pin.
 - The extracted array holds no wire resistance, so its own resistance to each reference pin is near zero, and the
   model keeps r_refp and r_refn at 1 mOhm. The source resistance of the references belongs to the circuit around
   the model. Every model deck feeds each reference through 1 Ohm, as the transistor benches do.
-- The buffer's static transfer is fitted to the sum and out levels at the 84 walk codes of both ranges. The fit
+- The buffer's static transfer is fitted to the sum and out levels at the 44 walk codes. The fit
   is refused if any level lies more than 0.02 LSB from the cubic. The output resistance is not fitted: gain and
   offset are fitted with the bench's load of 10 kOhm in parallel with 20 pF, and hold for that load.
 - The tanh limiter softens the knee, so the model slews more slowly than its card value. tau and slew_rate are
   therefore chosen so that the compiled model reproduces the core's 10 % to 90 % time of the 31 mV step at 0.8 V
   and its mean 20 % to 80 % slope of the full-scale steps both ways. At tt the card reads 2.95 V/us for a
-  measured slope of 2.50 V/us.
+  measured slope of 2.76 V/us (nominal tt run of the CI run named below).
 - The core run holds on low for 3 us with every select at 0, then raises on with code 1023. t_wake is the time
   from on's rise to within 0.5 LSB of the final level, less the time that the model's own slew and pole take from
-  0 V, and never below zero. The op-amp of this release does not use on yet, so its output stays at the code 0
-  level (300 mV) while on is low and the fit gives zero.
+  0 V, and never below zero.
+- The core run is simulated with trtol=20, which takes about 40 % off the run. Against ngspice's default it moved
+  the fitted slew rate by -3.8 % and the INL and match figures by up to 0.004 LSB (tt, no mismatch).
 
 The model is driven from dac_ctrl in ngspice through the subcircuit dac_ctrl_drive in benches/dac_ctrl_drive.inc.
 Its outputs carry the model's port names, seg_a1 to bit_b5 and then on, each through 2 kOhm, and with on low every
