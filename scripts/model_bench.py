@@ -97,9 +97,7 @@ def core_deck(corner, holds, signals=CORE_SIGNALS, output="core.txt",
         "rload out 0 10k",
         "cload out 0 20p",
         ".save " + " ".join(signals),
-        # trtol=20 takes about 40 % off the run. Against the default at tt without mismatch it moved the fitted slew
-        # rate by -3.8 % and the INL and match figures by up to 0.004 LSB.
-        ".options xmu=0.3 klu trtol=20",
+        ".options xmu=0.3 klu",
         ".tran 200n {core_end}",
         ".control",
         "set wr_singlescale",

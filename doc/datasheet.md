@@ -196,8 +196,6 @@ has no vdd or ibias pin.
 - The core run holds on low for 3 us with every select at 0, then raises on with code 1023. t_wake is the time
   from on's rise to within 0.5 LSB of the final level, less the time that the model's own slew and pole take from
   0 V, and never below zero.
-- The core run is simulated with trtol=20, which takes about 40 % off the run. Against ngspice's default it moved
-  the fitted slew rate by -3.8 % and the INL and match figures by up to 0.004 LSB (tt, no mismatch).
 
 The model is driven from dac_ctrl in ngspice through the subcircuit dac_ctrl_drive in benches/dac_ctrl_drive.inc.
 Its outputs carry the model's port names, seg_a1 to bit_b5 and then on, each through 2 kOhm, and with on low every

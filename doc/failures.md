@@ -129,6 +129,12 @@ names another corner.
   average from 1 us on, with the same six figures to five digits. The function walk runs at a 400 kHz update clock
   with a 50 ns largest step, and the array bench is one transient of its four levels in place of four operating
   points.
+- **A looser truncation tolerance cost the model bench its accuracy at slow_cold.** trtol=20 took about 40 % off
+  the core run, and at tt without mismatch it moved the fitted slew rate by -3.8 % and the INL and match figures by
+  up to 0.004 LSB. In the CI run of commit e364162, though, model_match read 0.061 to 0.072 LSB in all five
+  samples at slow_cold, against at most 0.027 LSB with the default tolerance, because the walk's 1.2 us holds ring
+  with the longer steps there. The core run keeps ngspice's default. The static walk keeps trtol=20, because its
+  2 us holds read within 8e-5 LSB of the default at slow_cold.
 - **A 100 ns largest step rang on the function walk's levels.** It read range_glitch at 0.040 LSB in place of
   0.0066 LSB and the wake-up overshoot at 0.012 LSB in place of 0.0003 LSB (tt), which is trapezoidal ringing and
   not the circuit, so the walk keeps 50 ns. At 50 ns every figure matched the 20 ns run within 4 ns of wake-up and
