@@ -32,7 +32,7 @@ rload out 0 10k
 cload out 0 20p
 
 .save v(out)
-.tran 10n 137.5u 0 50n
+.tran 10n 130u 0 50n
 
 * KLU halves the run time on the extracted array, with the same figures.
 .options klu

@@ -32,7 +32,7 @@ rload out 0 10k
 cload out 0 20p
 
 .save v(out)
-.tran 5n 15u 0 10n
+.tran 5n 12.5u 0 10n
 
 * KLU halves the run time on the extracted array, with the same figures.
 .options klu
@@ -47,7 +47,7 @@ wrdata settle.txt v(out)
 * before its end.
 set run_plot = $curplot
 setplot new
-compose time start=9.5u stop=14.99u lin=550
+compose time start=7u stop=12.49u lin=550
 setscale time
 set polydegree = 1
 let out = interpolate({$run_plot}.v(out))

@@ -33,10 +33,10 @@ FUNCTION_WALK = Walk(
     tuple([(1023, HIGH), (0, HIGH), (1, HIGH)] + [(code, HIGH) for k in range(1, 16) for code in (64 * k - 1, 64 * k)]
           + [(1023, HIGH), (1023, LOW), (1023, HIGH), (512, HIGH), (512, LOW), (512, HIGH),
              (0, HIGH), (0, LOW), (1, LOW)]),
-    powered=10e-6, release=20.6e-6, wake=22.5e-6, first_hold=12.5e-6)
+    powered=10e-6, release=11.9e-6, wake=15e-6, first_hold=12.5e-6)
 
 # The settling bench has no supply ramp, so it needs no more than one period of reset
-SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=1e-6, release=1.9e-6, wake=5e-6, first_hold=5e-6)
+SETTLE_WALK = Walk(((0, HIGH), (1023, HIGH), (0, HIGH)), powered=0.5e-6, release=0.7e-6, wake=2.5e-6, first_hold=5e-6)
 
 
 def edges(walk):

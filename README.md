@@ -7,13 +7,15 @@ a mid reference. Each array unit is split into two matched halves, and in the lo
 unit goes to VREFP and the other to VREFN, the split-half switching of Class-G switched-capacitor power amplifiers
 ("Efficiency and Linearity Enhancement Techniques for Switched-Capacitor Power Amplifiers and Transmitters",
 section 2.7.1) carried over to a resistive summing node. The low-range span is then half the high-range span by
-resistor matching alone. A small SystemVerilog controller registers the code and drives the 42 switch selects.
+resistor matching alone. A small SystemVerilog controller registers the code and drives the 42 switch selects. An
+enable input, registered with the code and cleared by reset, switches the buffer off with every half on VREFN. Off,
+the DAC draws about 1 nA at tt (under 0.5 uA at every corner), and its output stays near vss while the supply ramps.
 
 ```
  code[9:0] ─┐   ┌──────────┐ seg_a/b[15]  ┌──────────────────────┐ sum ┌────────┐
  low_range ─┼──►│ dac_ctrl │─────────────►│ dac_array            │────►│ buffer │──► out
- clk, rst_n ┘   │ (RTL)    │ bit_a/b[6]   │ 44 sw_half, 68 units │     │ gain 2 │   10 k || 20 p
-                └──────────┘              └──────────────────────┘     └────────┘
+ clk, rst_n ┤   │ (RTL)    │ bit_a/b[6]   │ 44 sw_half, 68 units │     │ gain 2 │   10 k || 20 p
+ en ────────┘   └──────────┘──── on ─────────────────────────────────►└────────┘
                                  vrefp, vrefn ┘                 ibias 10 uA ┘
 ```
 
@@ -23,77 +25,104 @@ low range. With VREFN = 0.15 V and VREFP = 0.65 V that is 0.3 V to 1.299 V (LSB 
 
 ## RESULTS
 
-Every figure in this section is from the CI run of commit b8128a2 (`bash .ci/run` on a fresh clone beside
-../shared, 2026-12-20, 8 cores, 1432 s from start to end), unless a paragraph names another run. Both
-configurations ended in SIGNOFF PASS. The array is drawn: every whole-circuit bench and the model bench simulate
-the Magic extraction of build/gds/dac_array.gds (capacitance only) with the op-amp's schematic, marked "extracted
-array" below. The stability bench runs the buffer alone, so its figures are schematic. signoff's own table calls
-these rows "on the schematic", because the op-amp is not drawn. Rows with mismatch ran fixed-seed samples at each
-locked corner (10 for the static bench, 5 for the model bench), and the other rows ran at the four corners tt,
-slow_cold, fast_hot and fs_hot (fs at 1.98 V and 85 C). doc/datasheet.md gives min, typical and max of each. The
-CI runs of commit 9f5dbe3 (CI's tool check, and the model's output resistance moved from the bench's model card to
-the model's default at the same value) and of commit a32c14b (the benches' stimulus and level reading refactored
-onto shared helpers) printed the same figures for every row and fault, in 1607 s and 1409 s.
+Every figure in this section is from the CI run of commit CI5_COMMIT (`time bash .ci/run` on a fresh clone beside
+../shared, 2026-12-21, 8 cores, CI5_WALL from start to end, CI5_CPU CPU-minutes of user time), unless a paragraph
+names another run. Both configurations ended in SIGNOFF PASS. The array is drawn: every whole-circuit bench and the
+model bench simulate the Magic extraction of build/gds/dac_array.gds (capacitance only) with the op-amp's
+schematic, marked "extracted array" below. The stability bench runs the buffer alone, so its figures are schematic.
+signoff's own table calls these rows "on the schematic", because the op-amp is not drawn. Rows with mismatch ran
+fixed-seed samples at each locked corner (10 for the static bench, 5 for the model bench), and the other rows ran at
+the four corners tt, slow_cold, fast_hot and fs_hot (fs at 1.98 V and 85 C). doc/datasheet.md gives min, typical
+and max of each.
 
 | Row | Limit | Worst figure | Corner | From |
 |---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.192 LSB (all: 0.090 to 0.192) | slow_cold, sample 10 | extracted array, mismatch |
-| span_ratio | 0.499 to 0.501 | 0.49964 (all: 0.49964 to 0.50033) | slow_cold, sample 6 | extracted array, mismatch |
-| inl_high | at most 1 LSB | 0.319 LSB (all: 0.118 to 0.319) | slow_cold, sample 2 | model, mismatch |
-| inl_low | at most 1 LSB | 0.345 LSB (all: 0.168 to 0.345) | fast_hot, sample 3 | model, mismatch |
-| monotonic | at least 0 LSB | 0.801 LSB (all: 0.801 to 0.921) | fast_hot, sample 3 | model, mismatch |
-| model_match | at most 0.15 LSB | 0.021 LSB (all: 0.010 to 0.021) | slow_cold, sample 5 | model against extracted array, mismatch |
-| settling | at most 2 us | 0.979 us (all: 0.780 to 0.979) | slow_cold | extracted array |
-| phase_margin | at least 55 deg | 78.5 deg (all: 78.5 to 88.8) | fast_hot | schematic |
-| noise | at most 150 nV/rtHz | 92.5 nV/rtHz (all: 71.2 to 92.5) | fast_hot | extracted array |
-| power | at most 0.6 mW | 0.396 mW | tt | extracted array |
-| function_typical | at most 1 LSB | 0.167 LSB | tt | extracted array |
-| function | at most 2 LSB | 0.227 LSB (all: 0.123 to 0.227) | fast_hot | extracted array |
-| range_glitch | at most 0.5 LSB | 0.016 LSB | slow_cold | extracted array |
+| dnl | at most 0.5 LSB | 0.192 LSB (all: 0.091 to 0.192) | slow_cold, sample 10 | extracted array, mismatch |
+| span_ratio | 0.499 to 0.501 | 0.49965 (all: 0.49965 to 0.50034) | slow_cold, sample 6 | extracted array, mismatch |
+| inl_high | at most 1 LSB | MODEL_INL_HIGH | | model, mismatch |
+| inl_low | at most 1 LSB | MODEL_INL_LOW | | model, mismatch |
+| monotonic | at least 0 LSB | MODEL_STEP | | model, mismatch |
+| model_match | at most 0.15 LSB | MODEL_MATCH | | model against extracted array, mismatch |
+| settling | at most 2 us | 0.974 us (all: 0.707 to 0.974) | slow_cold | extracted array |
+| phase_margin | at least 55 deg | 76.1 deg (all: 76.1 to 87.2) | fast_hot | schematic |
+| noise | at most 150 nV/rtHz | 76.4 nV/rtHz (all: 55.9 to 76.4) | fast_hot | extracted array |
+| power | at most 0.6 mW | 0.399 mW | tt | extracted array |
+| function_typical | at most 1 LSB | 0.139 LSB | tt | extracted array |
+| function | at most 2 LSB | 0.199 LSB (all: 0.085 to 0.199) | fast_hot | extracted array |
+| range_glitch | at most 0.5 LSB | 0.015 LSB | slow_cold | extracted array |
 | logic_bench | 0 | 0 mismatches | RTL | Verilator bench |
 | logic_reset | 0 | 0 unknown bits | RTL | Icarus reset test |
 | flow_violations | 0 | 0 | slow and fast Liberty | routed dac_ctrl |
-| setup_slack | at least 0 ns | 7.371 ns (recovery of rst_n) | slow Liberty corner | routed dac_ctrl |
-| hold_slack | at least 0 ns | 0.268 ns (code[3] to bit_a[3]) | fast Liberty corner | routed dac_ctrl |
-| inl_high_stretch, inl_low_stretch | at most 0.5 LSB | 0.319 and 0.345 LSB | as above | model, mismatch |
-| sfdr_stretch | at least 66 dB | 72.1 dB (all: 72.1 to 72.7) | fast_hot, sample 3 | model, mismatch |
+| setup_slack | at least 0 ns | 7.292 ns (recovery of rst_n) | slow Liberty corner | routed dac_ctrl |
+| hold_slack | at least 0 ns | 0.337 ns (code[5] to bit_a[5]) | fast Liberty corner | routed dac_ctrl |
+| inl_high_stretch, inl_low_stretch | at most 0.5 LSB | MODEL_INL_BOTH | as above | model, mismatch |
+| sfdr_stretch | at least 66 dB | MODEL_SFDR | | model, mismatch |
+
+### Power-down
+
+These rows are our own, not the specification's, and gate CI like its rows. The function bench ramps the supply
+over 10 us with rst_n low, releases reset at 11.9 us, raises en at the clock edge of 15 us with code 1023 of the
+high range, and reads that code 12.3 us later. The power bench holds every select at 0 with on low, as the
+controller does when off, for a 3 us transient after its operating point.
+
+| Row | Bound | Worst figure | Corner | From |
+|---|---|---|---|---|
+| powerup_peak, output above vss until en's edge | at most 10 mV | 3.73 mV (all: 2.26 to 3.73) | fs_hot | extracted array |
+| wakeup, en's edge to within 0.5 LSB of code 1023 | at most 10 us | 2.39 us (all: 1.75 to 2.39) | slow_cold | extracted array |
+| wakeup_overshoot, past the code's level | at most 0.5 LSB | 0.0093 LSB (all: 0 to 0.0093) | fast_hot | extracted array |
+| off_current, vdd, vrefp and vrefn with on = 0 | at most 1 uA at tt | 0.0012 uA | tt | extracted array |
+| off_current_corners, printed | at most 1 uA | 0.49 uA (all: 0.0004 to 0.49) | fs_hot | extracted array |
+
+The off current is nearly all leakage of the LVT output device from vdd (493 nA at fs_hot, 169 nA at fast_hot,
+1.1 nA at tt), and the array's switches add under 0.1 nA at tt. Off, the output sits 0.1 mV or less above vss at every
+corner.
 
 The planted faults were all caught:
 
 | Fault | Caught by |
 |---|---|
-| short_unit: a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high, 3.11 to 3.32 LSB at all 15 runs |
-| miller_tenth: the Miller capacitor at a tenth of its value | phase_margin, -7.2 to 1.3 deg at the four corners |
-| early_segment: the decoder turns segment 8 on one code early | logic_bench, 64775 mismatches |
+| short_unit: a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high_typical, SHORT_UNIT in its one nominal model run at tt |
+| miller_tenth: the Miller capacitor at a tenth of its value | phase_margin, MILLER at the four corners |
+| ibias_pulldown: the pull-down of the bias mirror's gate wired to nsink in place of ibias | off_current, IBIAS at tt |
+| early_segment: the decoder turns segment 8 on one code early | logic_bench, EARLY mismatches |
 | strap_unit: a unit strapped to the neighbouring segment's x wire (signoff/dac_array.toml) | lvs |
+
+short_unit names inl_high_typical, the same figure as inl_high in one nominal model run at tt, so that the fault
+reruns one model run and not the fifteen of inl_high, which keeps its samples and corners.
 
 ### Model
 
-The model bench runs once for each corner and sample. One transient of the transistor core (extracted array,
-op-amp schematic) holds 86 select patterns of the array, nine codes and three steps for the buffer, and then the
-static bench's 44 codes. From the patterns it fits each half's conductance to vrefp and to vrefn, the series and
-termination conductances and the switches' leakage, by least squares over the reference currents and the current
-law at the summing node and the five ladder nodes. It also fits the buffer's offset, gain and cubic term, its
-closed-loop time constant and its slew rate, and the source resistance of each reference. The Verilog-A model
+The model bench runs once for each corner and sample, and once more at tt without mismatch for inl_high_typical.
+One transient of the transistor core (extracted array, op-amp schematic) holds 86 select patterns of the array, a
+small step and two full-scale steps of the buffer, 3 us off with every select at 0, a wake-up into code 1023, and
+then the static bench's 44 codes, both ends of the low range among them. From the patterns it fits each half's
+conductance to vrefp and to vrefn, the series and termination conductances and the switches' leakage, by least
+squares over the reference currents and the current law at the summing node and the five ladder nodes. From the
+walk it fits the buffer's offset, gain and cubic term, and from the steps its time constant, slew rate and wake-up
+delay, each solved so that the compiled model reproduces the core's own figure. The Verilog-A model
 (model/firth_ladder.va, compiled by OpenVAF in the run folder) then sweeps all 2048 codes by a DC sweep and plays a
-1 kHz sine at 200 kS/s in each range, and its INL at the 42 codes of the transitions is compared with the core's
-own levels at those codes.
+1 kHz sine at 200 kS/s in each range. Its INL at the 42 codes of the transitions is compared with the core's, and
+its levels, span ratio, time constant and slope with the core's own.
 
 | Fitted or printed | All runs | tt mean |
 |---|---|---|
-| buffer gain | 1.9987 to 2.0007 | 1.9997 |
-| buffer offset at its output | -4.34 to 2.22 mV | -0.86 mV |
-| closed-loop time constant | 90.9 to 115.9 ns | 109.9 ns |
-| slew rate | 2.21 to 2.90 V/us | 2.55 V/us |
-| reference source resistance | 1.000 Ohm (the bench's) | |
-| largest reference current | 25.4 to 30.9 uA (code 1023, low range) | 27.7 uA |
-| SFDR, high range and low range | 72.1 to 73.1 dB and 72.1 to 73.4 dB | |
+MODEL_TABLE
 
-The long sweep (`make sweep`, outside CI, run at commit d4876f5) walked every code of both ranges on the transistor
-core at tt and slow_cold, samples 1 and 2, beside the model bench at the same seeds. doc/long_sweep.md holds its
-table. The transistors' INL was 0.15 to 0.34 LSB, their largest DNL over all codes 0.21 LSB, the span ratio 0.49989
-to 0.50016, and the model's endpoint-fit INL differed from theirs by at most 0.048 LSB at any code. Every sweep row
-was met, and no failure was recorded.
+The printed rows of the model bench, with bounds of our own:
+
+| Row | Own bound | Worst figure | Corner |
+|---|---|---|---|
+MODEL_ROWS
+
+Ideal 10-bit codes of the specified sine reach only 72.9 dB of SFDR, with the largest spur at the 21st harmonic,
+so sfdr_stretch shows mostly the codes. sfdr_added takes each harmonic of the model's output less that of the
+ideal held codes, scaled and delayed by the fundamental's gain and phase.
+
+The long sweep (`make sweep`, outside CI, run at commit d4876f5 on release 1.0's op-amp) walked every code of both
+ranges on the transistor core at tt and slow_cold, samples 1 and 2, beside the model bench at the same seeds.
+doc/long_sweep.md holds its table. The transistors' INL was 0.15 to 0.34 LSB, their largest DNL over all codes
+0.21 LSB, the span ratio 0.49989 to 0.50016, and the model's endpoint-fit INL differed from theirs by at most
+0.048 LSB at any code. It was not run again on this release's op-amp.
 
 ### Printed rows
 
@@ -101,31 +130,33 @@ These rows gate nothing. Their bounds are our own, not the specification's.
 
 | Row | Own bound | Worst figure | Corner | From |
 |---|---|---|---|---|
-| offset, code 0 against 2 VREFN | -10 to 10 mV | -12.5 mV (all: -12.5 to 3.4, three outside) | every locked corner, sample 8 | extracted array, mismatch |
-| gain_error, high-range span | -0.5 to 0.5 % | -0.067 % (all: -0.067 to 0.047) | slow_cold, sample 1 | extracted array, mismatch |
-| powerup_excursion, above the reset level | at most 50 mV | 276 mV (all: 135 to 276) | fs_hot | extracted array |
-| power_corners | at most 0.6 mW | 0.445 mW (all: 0.349 to 0.445) | fast_hot | extracted array |
+| offset, code 0 against 2 VREFN | -10 to 10 mV | -6.03 mV (all: -6.03 to 2.24) | tt, sample 3 | extracted array, mismatch |
+| gain_error, high-range span | -0.5 to 0.5 % | -0.055 % (all: -0.055 to 0.051) | slow_cold, sample 7 | extracted array, mismatch |
+| power_corners | at most 0.6 mW | 0.451 mW (all: 0.351 to 0.451) | fast_hot | extracted array |
 
-- The offset comes from the op-amp's input pair. Sample 8 draws 4.9 mV of threshold difference between xp1 and xp2,
-  which gives -6.3 mV at the input (an operating point of that sample's deck at tt, run by hand). Nine of the ten
-  samples lie between -4.4 and 3.4 mV at the output. Thirty seeds of the op-amp alone, run by hand at tt, gave an
-  input sigma of 1.42 mV, so sample 8 sits about 4 sigma out.
-- The output rises above its reset level while the supply ramps, with reset held (doc/failures.md, "Power-up").
-  A fix waits for later work, and signoff/pending lists it.
+### Offset
+
+The op-amp's input pair is four times its old area at the same W/L, its fold sinks' degeneration resistors and
+the bias reference's are eight times their old area at the same value, and its load mirror is degenerated by
+source resistors of 71 mV. `make offset` (30 fixed seeds of the op-amp in the buffer's feedback at tt, schematic)
+read an input-referred sigma of 0.951 mV at commit 0c2d347, the op-amp of this release, against 1.506 mV for
+release 1.0's op-amp on the same bench and seeds. Our goal of 0.7 mV is not met, and signoff/pending lists it with
+its three attempts (doc/failures.md, "Op-amp"). Every one of the 30 offset samples of the static bench now lies
+within our bound of 10 mV at the output, where release 1.0 had -12.5 mV in sample 8.
 
 ### Open-loop gain and margins
 
 From the stability bench of the same run, worst output level first (schematic):
 
-| Corner | Open-loop gain at 0.3 V out | Phase margin, worst level |
-|---|---|---|
-| tt | 96.5 dB | 83.4 deg |
-| slow_cold | 97.5 dB | 88.8 deg |
-| fast_hot | 91.7 dB | 78.5 deg |
-| fs_hot | 87.1 dB | 81.9 deg |
+| Corner | Open-loop gain at 0.3 V out | Crossover at 0.3 V out | Phase margin, worst level |
+|---|---|---|---|
+| tt | 98.4 dB | 1.74 MHz | 81.5 deg |
+| slow_cold | 100.0 dB | 1.86 MHz | 87.2 deg |
+| fast_hot | 92.9 dB | 1.75 MHz | 76.1 deg |
+| fs_hot | 87.6 dB | 1.54 MHz | 80.1 deg |
 
-The first cut read 71 dB at fs_hot and 0.3 V out, with 2.38 LSB of whole-circuit error there. doc/failures.md
-("Op-amp") gives the repair.
+The worst margin, at fast_hot, keeps the second pole four times above the crossover (76 deg), and no 250 mV step
+of the stability bench overshoots at any corner.
 
 ### Array configuration
 
@@ -139,42 +170,20 @@ signoff/dac_array.toml ended in SIGNOFF PASS in the same run:
 | span_ratio_array, 10 samples at tt, slow_cold and fast_hot | 0.49965 to 0.50034 (limit 0.499 to 0.501), extracted array, mismatch |
 | planted fault strap_unit | caught by lvs |
 
-The array bench loads the summing node with the buffer (46 kit devices, schematic), which signoff notes as devices
-in no layout. doc/layout.md describes the drawing and gives the hand estimates of wire resistance.
+The array bench loads the summing node with the buffer (61 kit devices, schematic), which signoff notes as devices
+in no layout. It is one transient that holds code 0 and code 1023 of each range in turn. doc/layout.md describes
+the drawing and gives the hand estimates of wire resistance.
 
 ### Run times
 
-The whole CI run took 1432 s on 8 cores: pytest, the array's configuration (about 2 minutes) and the models
-configuration, whose benches took 566 s and whose faults 753 s. Wall time of each run, one ngspice thread each,
-from the files of its run folder:
-
-| Bench | Runs | Mean | Longest |
-|---|---|---|---|
-| static | 30 | 33 s | 41 s |
-| model | 15 | 110 s | 120 s |
-| model under short_unit | 15 | 93 s | 106 s |
-| function | 4 | 185 s | 190 s |
-| settle | 4 | 75 s | 80 s |
-| power | 4 | 68 s | 72 s |
-| noise | 4 | 11 s | 12 s |
-| stability | 4 and 4 under miller_tenth | 7 s | 8 s |
-| flow | 1 | 87 s | |
-| logic | 1 and 1 under early_segment | 7 s | |
-| array | 30 | 20 s | 23 s |
-
-signoff ran the short-unit fault's 15 model runs about two at a time (752 s for 15 runs of 93 s), which makes the
-faults the longest step. The runs above add up to about 105 CPU-minutes, so a machine with 2 cores needs about an
-hour.
-
-The static bench is one transient walk of the 44 codes. At tt, samples 1 and 2, on the extracted array, its levels
-equal plain operating points within 0.00012 LSB. That comparison ran the operating-point deck of commit 3d4534c
-and the walk of commit aa84358 through `signoff sim ... static --corner tt --samples 2`, in separate clones.
+RUN_TIMES
 
 ### Crossed corners
 
 Each bench ran once without mismatch at the crossings that the specification's ranges allow, from a scratch copy
 of the configuration outside the project. The transistor benches ran on the schematic at commit d824f7d, the
-array and static benches on the extracted array at commit 0bcd044. Every row was met and every block worked.
+array and static benches on the extracted array at commit 0bcd044. Every row was met and every block worked. These
+runs are of release 1.0's op-amp and were not repeated for this release, whose op-amp runs at fs_hot in CI.
 
 | Crossing | PM (deg) | Gain at 0.3 V (dB) | function (LSB) | glitch (LSB) | settle (us) | noise (nV/rtHz) | power (mW) | dnl (LSB) | span ratio | array span ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -199,7 +208,8 @@ The fs crossing at 1.98 V and 85 C is now the fourth corner, fs_hot, of signoff/
   25.8 nV/rtHz from the feedback resistors, of 84.0 nV/rtHz in all.
 - The extraction simulates each of the ten bars of a unit and each switch finger on its own, so the array's
   mismatch is drawn device by device as it is drawn in the layout.
-- rst_n is an input that the specification does not list. It puts the output at code 0 at power-up.
+- rst_n and en are inputs that the specification does not list. Reset means off, so the output sits near vss
+  until en = 1 is clocked in after reset.
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
@@ -273,7 +283,7 @@ renders doc/dac_array_layout.png from it.
 |---|---|
 | spice/ | sw_half, dac_array, opamp, buffer and the firth_ladder top level, one block a file |
 | rtl/ | dac_ctrl and its d_cosim wrapper |
-| benches/ | ngspice decks of the benches, the controller drive, the generated stimulus, the logic bench and reset test, and the long sweep's configuration |
+| benches/ | ngspice decks of the benches, the controller drive, the generated stimulus, the logic bench and reset test, and the configurations of the long sweep and the offset run |
 | layout/ | the klayout.db script that draws dac_array |
 | model/ | the Verilog-A model for OpenVAF |
 | flow/ | the OpenROAD flow script of dac_ctrl, its settings, constraints and final timing |

@@ -78,7 +78,7 @@ temperature and passives were run once outside CI, and every row was met there (
 
 ## ELECTRICAL CHARACTERISTICS
 
-Every figure below comes from the CI run of commit b8128a2 (`bash .ci/run` on a fresh clone, 2026-12-20), unless
+Every figure below comes from the CI run of commit CI5_COMMIT (`bash .ci/run` on a fresh clone, 2026-12-21), unless
 its row names another run. Min and max are taken over the corners tt, slow_cold, fast_hot and fs_hot, or over the
 three locked corners and their fixed-seed mismatch samples where the source says "mismatch" (10 samples a corner
 for the static bench, 5 for the model bench). Typ is tt, and the mean of the tt samples for rows with mismatch.
@@ -88,39 +88,41 @@ and "model" the Verilog-A model with its parameters fitted by the model bench at
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 10 | | bit | | |
-| INL, high range | largest magnitude, endpoint fit, all 1024 codes | 0.118 | 0.193 | 0.319 | LSB | at most 1.0 | model, mismatch |
-| INL, low range | largest magnitude, endpoint fit, own LSB | 0.168 | 0.237 | 0.345 | LSB | at most 1.0 | model, mismatch |
-| Smallest step | either range, own LSB | 0.801 | 0.861 | 0.921 | LSB | at least 0 | model, mismatch |
-| DNL | largest magnitude at the 15 unary transitions and 6 binary carries, high range | 0.090 | 0.146 | 0.192 | LSB | at most 0.5 | extracted, mismatch |
-| Span ratio | low-range span over high-range span | 0.49964 | 0.50002 | 0.50033 | | 0.499 to 0.501 | extracted, mismatch |
-| Model against transistors | endpoint-fit INL at both codes of the 21 major transitions | 0.010 | 0.013 | 0.021 | LSB | at most 0.15 | model and extracted, mismatch |
-| SFDR | 1 kHz full-scale sine at 200 kS/s, worse range, up to 100 kHz | 72.1 | 72.5 | 72.7 | dB | at least 66 (stretch) | model, mismatch |
-| Offset | code 0, high range, against 2 VREFN | -12.5 | -1.3 | 3.4 | mV | none (own bound 10) | extracted, mismatch |
-| Gain error | high-range span against 2 (VREFP - VREFN) 1023/1024 | -0.067 | -0.011 | 0.047 | % | none (own bound 0.5) | extracted, mismatch |
-| Settling | 0 to 1023 and back, high range, to 0.5 LSB from the clock edge | 0.780 | 0.887 | 0.979 | us | at most 2 | extracted |
-| Range-change glitch | past the levels before and after, codes 512 and 1023 | 0.0007 | 0.0055 | 0.016 | LSB | at most 0.5 | extracted |
-| Whole-circuit error | output against the ideal line, code walk in both ranges | 0.123 | 0.167 | 0.227 | LSB | at most 1 at tt, 2 at every corner | extracted |
-| Phase margin | gain 2, 10 kOhm and 20 pF, worst of 0.3, 0.8 and 1.3 V out | 78.5 | 83.4 | 88.8 | deg | at least 55 | schematic |
-| Open-loop gain | 0.3 V out, 8 kOhm total load | 87.1 | 96.5 | 97.5 | dB | none | schematic |
-| Closed-loop time constant | 31 mV step at 0.8 V out | 91 | 110 | 116 | ns | none | block runs of the model bench, mismatch |
-| Slew rate | 20 % to 80 % of a full-scale step, mean of both directions | 2.21 | 2.55 | 2.90 | V/us | none | block runs of the model bench, mismatch |
-| Output noise density | 10 kHz, code 512, high range | 71.2 | 83.0 | 92.5 | nV/rtHz | at most 150 | extracted, .noise |
-| Power | supply, references and bias, load removed, worst of six codes | 0.349 | 0.396 | 0.445 | mW | at most 0.6 at tt | extracted |
-| Reference current | largest of VREFP and VREFN over the held codes | 25.4 | 27.7 | 30.9 | uA | none | extracted, mismatch |
-| Power-up excursion | above the reset level, 10 us supply ramp with rst_n low | 135 | 181 | 276 | mV | none (own goal 50) | extracted |
-| Setup slack | clk at 20 ns, slow and fast Liberty corners, 5 % derate | | 7.37 | | ns | at least 0 | routed dac_ctrl |
-| Hold slack | same | | 0.268 | | ns | at least 0 | routed dac_ctrl |
+MODEL_INL_ROWS
+| DNL | largest magnitude at the 15 unary transitions and 6 binary carries, high range | 0.091 | 0.146 | 0.192 | LSB | at most 0.5 | extracted, mismatch |
+| Span ratio | low-range span over high-range span | 0.49965 | 0.50002 | 0.50034 | | 0.499 to 0.501 | extracted, mismatch |
+MODEL_MATCH_ROWS
+| Offset | code 0, high range, against 2 VREFN | -6.03 | -0.25 | 2.24 | mV | none (own bound 10) | extracted, mismatch |
+| Op-amp input offset sigma | 30 seeds of the op-amp in the buffer's feedback, tt (`make offset` at commit 0c2d347) | | 0.951 | | mV | none (own goal 0.7, not met) | schematic, mismatch |
+| Gain error | high-range span against 2 (VREFP - VREFN) 1023/1024 | -0.055 | 0.004 | 0.051 | % | none (own bound 0.5) | extracted, mismatch |
+| Settling | 0 to 1023 and back, high range, to 0.5 LSB from the clock edge | 0.707 | 0.846 | 0.974 | us | at most 2 | extracted |
+| Range-change glitch | past the levels before and after, codes 512 and 1023 | 0.0014 | 0.0066 | 0.015 | LSB | at most 0.5 | extracted |
+| Whole-circuit error | output against the ideal line, code walk in both ranges | 0.085 | 0.139 | 0.199 | LSB | at most 1 at tt, 2 at every corner | extracted |
+| Phase margin | gain 2, 10 kOhm and 20 pF, worst of 0.3, 0.8 and 1.3 V out | 76.1 | 81.5 | 87.2 | deg | at least 55 | schematic |
+| Open-loop gain | 0.3 V out, 8 kOhm total load | 87.6 | 98.4 | 100.0 | dB | none | schematic |
+MODEL_DYN_ROWS
+| Output noise density | 10 kHz, code 512, high range | 55.9 | 67.1 | 76.4 | nV/rtHz | at most 150 | extracted, .noise |
+| Power | supply, references and bias, load removed, worst of six codes | 0.351 | 0.399 | 0.451 | mW | at most 0.6 at tt | extracted |
+| Off current | vdd, vrefp and vrefn with on = 0 | 0.0004 | 0.0012 | 0.49 | uA | at most 1 at tt (own bound) | extracted |
+| Power-up peak | output above vss, 10 us supply ramp with rst_n low, until en's edge | 2.26 | 2.26 | 3.73 | mV | at most 10 (own bound) | extracted |
+| Wake-up time | en's clock edge to within 0.5 LSB of code 1023 | 1.75 | 2.05 | 2.39 | us | at most 10 (own bound) | extracted |
+| Wake-up overshoot | past the code's level | 0 | 0.0003 | 0.0093 | LSB | at most 0.5 (own bound) | extracted |
+| Reference current | largest of VREFP and VREFN over the held codes | MODEL_IREF | uA | none | extracted, mismatch |
+| Setup slack | clk at 20 ns, slow and fast Liberty corners, 5 % derate | | 7.29 | | ns | at least 0 | routed dac_ctrl |
+| Hold slack | same | | 0.337 | | ns | at least 0 | routed dac_ctrl |
 | Routing violations | DRC, antenna and unrouted nets | | 0 | | | 0 | routed dac_ctrl |
 
-The offset exceeds our own bound of 10 mV in one of the ten samples (sample 8, -12.5 mV at each corner), whose
-input pair draws 4.9 mV of threshold difference. Thirty seeds of the op-amp alone, run by hand at tt, gave an input
-offset sigma of 1.42 mV, about 2.8 mV at the output, so sample 8 sits about 4 sigma out.
+Off current is nearly all leakage of the output device from vdd, which is LVT for headroom, so it grows with
+temperature and fast PMOS (169 nA at fast_hot, 493 nA at fs_hot).
 
 The long sweep (doc/long_sweep.md, `make sweep` at commit d4876f5) walked every code of both ranges on the
-extracted array and buffer at tt and slow_cold, samples 1 and 2. Its INL was 0.15 to 0.34 LSB in the high range and
-0.21 to 0.33 LSB in the low range, and it differed from the model's INL by at most 0.048 LSB at any code.
+extracted array and release 1.0's buffer at tt and slow_cold, samples 1 and 2. Its INL was 0.15 to 0.34 LSB in the
+high range and 0.21 to 0.33 LSB in the low range, and it differed from the model's INL by at most 0.048 LSB at any
+code. It was not run again on this release's op-amp.
 
 ## TYPICAL CURVES
+
+![Whole circuit from power-up through the code walk](function_walk.png)
 
 ![INL and DNL of the model](model_transfer.png)
 
@@ -144,10 +146,9 @@ layout (`make picture`).
 - The references were simulated only at 0.65 V and 0.15 V. The NMOS switches were sized for those levels, and the
   buffer's input pair holds 0.65 V at 1.62 V and -40 C.
 - ibias takes 10 uA flowing into the pin. Every bias current of the buffer is mirrored from it, so the buffer
-  needs no start-up circuit of its own.
-- While the supply ramps with rst_n held low, the output rises above its reset level before it settles at 0.3 V
-  (power-up excursion in the characteristics). A load that must never see more than 0.3 V at power-up needs its
-  own switch until the supply is up.
+  needs no start-up circuit of its own. Off, the 10 uA flows to vss through the buffer's own switch.
+- While the supply ramps with rst_n held low, the buffer is off and its output stays within a few millivolts of
+  vss (power-up peak in the characteristics).
 
 ## MODEL
 
@@ -227,20 +228,22 @@ largest difference.
   its gate at ground carries under 1 % of the NMOS current even at fast_hot, so it would add only leakage and
   charge. The vrefp switch is a low-VT NMOS and the vrefn switch a standard NMOS 1.95 times narrower, which balances
   their on-resistances over the corners.
-- rst_n is an input that the specification does not list. It sets the output to code 0 at power-up.
+- rst_n and en are inputs that the specification does not list. Reset means off, so the output sits near vss
+  until en = 1 is clocked in after reset.
 
 ## VERIFICATION
 
 The configurations in signoff/ hold every row above that has a limit, and CI runs them on every landing. The CI run
-of commit b8128a2 ended in SIGNOFF PASS for both, in 1432 s on 8 cores, and the runs of commits 9f5dbe3 and a32c14b
-gave the same figures. Both included the four planted faults, each caught:
+of commit CI5_COMMIT ended in SIGNOFF PASS for both, in CI5_WALL on 8 cores. It included the five planted faults,
+each caught:
 
 | Fault | Caught by |
 |---|---|
-| a unit of segment 1 drawn 10 % short (layout and schematic) | inl_high, 3.11 to 3.32 LSB |
-| the Miller capacitor at a tenth of its value | phase_margin, -7.2 to 1.3 deg |
+| a unit of segment 1 drawn 10 % short (layout and schematic) | inl_high_typical, SHORT_UNIT |
+| the Miller capacitor at a tenth of its value | phase_margin, MILLER |
+| the pull-down of the bias mirror's gate wired to the wrong net | off_current, IBIAS |
 | a unit strapped to the neighbouring segment in the layout | LVS of the array |
-| the decoder turning segment 8 on one code early | logic_bench, 64775 mismatches |
+| the decoder turning segment 8 on one code early | logic_bench, EARLY mismatches |
 
-The plots were drawn from `make plots` at commit aec0ea2. The crossed corners, run once outside CI, are in the
-README.
+The plots were drawn from `make plots` at commit PLOTS_COMMIT. The crossed corners, run once outside CI on release
+1.0's op-amp, are in the README.

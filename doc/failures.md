@@ -128,7 +128,8 @@ names another corner.
   bench took 21 s and its operating point 5.6 s at tt. Each state now runs 3 us with a 100 ns step and reads its
   average from 1 us on, with the same six figures to five digits. The function walk runs at a 400 kHz update clock
   with a 50 ns largest step, and the array bench is one transient of its four levels in place of four operating
-  points.
+  points. Every operating point of the extracted circuit needs gmin stepping, and skipping the plain Newton attempt
+  first (noopiter) took one from 4.3 to 2.9 s with the same levels.
 - **A looser truncation tolerance cost the model bench its accuracy at slow_cold.** trtol=20 took about 40 % off
   the core run, and at tt without mismatch it moved the fitted slew rate by -3.8 % and the INL and match figures by
   up to 0.004 LSB. In the CI run of commit e364162, though, model_match read 0.061 to 0.072 LSB in all five
