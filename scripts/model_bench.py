@@ -31,6 +31,11 @@ PORTS = ([f"seg_a{k}" for k in range(1, 16)] + [f"seg_b{k}" for k in range(1, 16
 CORE_SIGNALS = (["v(out)", "v(vrefp)", "v(vrefn)", "i(vpos)", "i(vneg)", "v(xdut.sum)"]
                 + [f"v(xdut.xarray.{node})" for node in blocks.LADDER])
 
+# Truncation tolerance of the core run's holds that are read settled, and ngspice's default for the others
+SETTLED_TAGS = ("array", "walk")
+SETTLED_TRTOL = 20
+DEFAULT_TRTOL = 7
+
 # Every deck feeds each reference through 1 Ohm, the largest source resistance that the IP allows
 REFERENCES = ["vpos refp_source 0 {vrefp}", "rpos refp_source vrefp 1",
               "vneg refn_source 0 {vrefn}", "rneg refn_source vrefn 1"]
@@ -80,6 +85,21 @@ def run_ngspice(folder, deck_name, text, outputs):
 
 # TRANSISTOR CORE
 
+def transient_commands(holds):
+    """Control lines that run the core transient: the holds that are read settled (the array patterns and the walk)
+    at a looser truncation tolerance, and the buffer's steps and wake-up at ngspice's default, because the fitted
+    slew rate moved by 4 % under the looser one."""
+    tolerances = [SETTLED_TRTOL if hold.tag in SETTLED_TAGS else DEFAULT_TRTOL for hold in holds]
+    if set(tolerances) == {DEFAULT_TRTOL}:
+        return ["run"]
+    commands, start = [f"option trtol={tolerances[0]}"], "run"
+    for (begin, _), before, after in zip(stimulus.hold_times(holds)[1:], tolerances, tolerances[1:]):
+        if after != before:
+            commands += [f"stop when time > {begin * 1e9:.3f}n", start, "delete all", f"option trtol={after}"]
+            start = "resume"
+    return commands + [start]
+
+
 def core_deck(corner, holds, signals=CORE_SIGNALS, output="core.txt",
               title="firth-ladder model bench, block runs and static walk on the transistor core"):
     lines = [
@@ -102,7 +122,7 @@ def core_deck(corner, holds, signals=CORE_SIGNALS, output="core.txt",
         ".tran 200n {core_end}",
         ".control",
         "set wr_singlescale",
-        "run",
+        *transient_commands(holds),
         f"wrdata {output} " + " ".join(signals),
         ".endc",
         ".end",

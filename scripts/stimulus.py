@@ -1,7 +1,7 @@
 """Input waveforms of the benches, and the steps that their measurements read.
 
 Run as `python3 -m scripts.stimulus` to write benches/function_stimulus.inc, benches/settle_stimulus.inc,
-benches/static_stimulus.inc and benches/array_stimulus.inc.
+benches/static_stimulus.inc, benches/array_stimulus.inc and benches/power_stimulus.inc.
 """
 
 import dataclasses
@@ -184,13 +184,25 @@ def array_holds():
     return [code_hold("walk", code, low, ARRAY_HOLD) for code, low in ARRAY_CODES]
 
 
+# POWER BENCH
+# The six states of the power bench in one transient. The first, with every select at 0, is also what the off
+# state's own transient sees.
+
+POWER_CODES = ((0, HIGH), (512, HIGH), (CODES - 1, HIGH), (0, LOW), (512, LOW), (CODES - 1, LOW))
+POWER_HOLD = 3e-6
+
+
+def power_holds():
+    return [code_hold("power", code, low, POWER_HOLD) for code, low in POWER_CODES]
+
+
 # MODEL BENCH
 # One transient of the transistor core carries the block runs of the array and the buffer and then a walk of the
 # static bench's codes in both ranges, so that the model's parameters and the codes it is compared at come from one
 # mismatch draw.
 
 HALVES = tuple(selects(0, HIGH))
-PATTERN_HOLD = 0.5e-6
+PATTERN_HOLD = 1e-6         # long enough for the ladder nodes' tail at slow_cold under the looser tolerance
 OFF_HOLD = 3e-6
 WAKE_HOLD = 12e-6          # the wake-up is allowed 10 us
 POLE_STEP = (512, 544)     # 31 mV at the output, small enough to stay off the slew limit
@@ -223,19 +235,18 @@ def core_holds():
     """Held states of the model bench's transistor run, in order."""
     off = dict.fromkeys(HALVES, 0)
     on = dict.fromkeys(HALVES, 1)
-    holds = [Hold("array", tuple(off.items()), PATTERN_HOLD)]
-    holds += [Hold("array", tuple({**off, half: 1}.items()), PATTERN_HOLD) for half in HALVES]
-    # The buffer swings across its range here, and its input draws current until it has settled
-    holds += [Hold("array", tuple(on.items()), STEP_HOLD)]
-    holds += [Hold("array", tuple({**on, half: 0}.items()), PATTERN_HOLD) for half in HALVES]
-    holds += [code_hold("pole", code, HIGH, STEP_HOLD) for code in POLE_STEP]
-    holds += [code_hold("slew", code, HIGH, STEP_HOLD) for code in (0, CODES - 1, 0)]
+    # The array patterns run with the buffer off, so that its input draws no current from the summing node while
+    # the output moves, and the patterns settle as the array alone does
+    patterns = [off] + [{**off, half: 1} for half in HALVES] + [on] + [{**on, half: 0} for half in HALVES]
+    holds = [Hold("array", tuple(levels.items()), PATTERN_HOLD, on=0) for levels in patterns]
 
     # Power-down as the controller does it: every select at 0 while on is low, then the code and on on one edge
     holds += [Hold("off", tuple(off.items()), OFF_HOLD, 0, HIGH, on=0)]
     holds += [code_hold("wake", WAKE_CODE, HIGH, WAKE_HOLD)]
 
-    return holds + walk_holds(core_walk(), previous=WAKE_CODE)
+    holds += [code_hold("slew", code, HIGH, STEP_HOLD) for code in (0, CODES - 1, 0)]
+    holds += [code_hold("pole", code, HIGH, STEP_HOLD) for code in POLE_STEP]
+    return holds + walk_holds(core_walk(), previous=POLE_STEP[-1])
 
 
 def on_include_text(holds):
@@ -278,6 +289,7 @@ def main(root=pathlib.Path(__file__).resolve().parent.parent):
         (root / "benches" / f"{name}_stimulus.inc").write_text(include_text(walk, name))
     (root / "benches" / "static_stimulus.inc").write_text(static_include_text())
     (root / "benches" / "array_stimulus.inc").write_text(holds_include_text(array_holds(), "array"))
+    (root / "benches" / "power_stimulus.inc").write_text(holds_include_text(power_holds(), "power"))
     return 0
 
 

@@ -597,7 +597,7 @@ def test_core_run_gives_large_steps_their_time():
 
 def test_core_run_powers_down_as_the_controller_does():
     holds = stimulus.core_holds()
-    off = [index for index, hold in enumerate(holds) if not hold.on]
+    off = [index for index, hold in enumerate(holds) if not hold.on and hold.tag != "array"]
     assert len(off) == 1 and holds[off[0]].tag == "off"
     assert not any(dict(holds[off[0]].levels).values())
     wake = holds[off[0] + 1]
@@ -605,15 +605,62 @@ def test_core_run_powers_down_as_the_controller_does():
     assert dict(wake.levels) == stimulus.selects(stimulus.WAKE_CODE, stimulus.HIGH)
 
 
-def test_on_source_falls_and_rises_at_the_hold_edges():
+def test_core_run_holds_the_buffer_off_through_the_array_patterns():
+    holds = stimulus.core_holds()
+    tags = [hold.tag for hold in holds]
+    last = len(tags) - 1 - tags[::-1].index("array")
+    assert set(tags[:last + 1]) == {"array"} and tags[last + 1] == "off"
+    assert not any(hold.on for hold in holds[:last + 2])
+    assert all(hold.on for hold in holds[last + 2:])
+
+
+def test_on_source_rises_once_at_the_wake_up():
     holds = stimulus.core_holds()
     times = stimulus.hold_times(holds)
     text = stimulus.on_include_text(holds)
-    index = [hold.tag for hold in holds].index("off")
-    fall, rise = times[index][0], times[index + 1][0]
-    assert f"{fall * 1e9:.3f}n {{vdd}} {(fall + stimulus.SELECT_EDGE) * 1e9:.3f}n 0 " in text
-    assert f"{rise * 1e9:.3f}n 0 {(rise + stimulus.SELECT_EDGE) * 1e9:.3f}n {{vdd}})" in text
-    assert text.startswith("von on_drive 0 pwl(0.000n {vdd} ")
+    rise = times[[hold.tag for hold in holds].index("wake")][0]
+    assert text.startswith("von on_drive 0 pwl(0.000n 0 ")
+    assert text.split("pwl(")[1].startswith(f"0.000n 0 {rise * 1e9:.3f}n 0 {(rise + stimulus.SELECT_EDGE) * 1e9:.3f}n {{vdd}})")
+
+
+def tolerance_in_force(commands, moment):
+    """The truncation tolerance that a list of control lines sets at a moment of the run: a 'stop when time > T'
+    hands over to the next 'option trtol' at the first point after T."""
+    tolerance, stops = None, []
+    for line in commands:
+        if line.startswith("option trtol="):
+            if not stops or stops[-1] < moment:
+                tolerance = int(line.split("=")[1])
+        elif line.startswith("stop when time > "):
+            stops.append(float(line.split("> ")[1].rstrip("n")) * 1e-9)
+    return tolerance
+
+
+def test_core_deck_loosens_the_tolerance_over_the_settled_holds_only():
+    holds = stimulus.core_holds()
+    commands = model_bench.transient_commands(holds)
+    for hold, (start, stop) in zip(holds, stimulus.hold_times(holds)):
+        expected = model_bench.SETTLED_TRTOL if hold.tag in ("array", "walk") else model_bench.DEFAULT_TRTOL
+        for moment in (start + 1e-9, stop - 1e-9):
+            assert tolerance_in_force(commands, moment) == expected, (hold.tag, moment)
+    assert model_bench.SETTLED_TRTOL > model_bench.DEFAULT_TRTOL == 7
+    assert commands.count("run") == 1 and commands[-1] == "resume"
+    text = model_bench.core_deck({"header": "header.spice", "netlist": "cells.spice"}, holds)
+    assert "\n".join(commands) in text
+
+
+def test_tolerance_reading_of_unequal_switches_in_both_orders():
+    commands = ["option trtol=20", "stop when time > 1000.000n", "run", "delete all", "option trtol=7",
+                "stop when time > 3000.000n", "resume", "delete all", "option trtol=20", "resume"]
+    assert [tolerance_in_force(commands, moment) for moment in (0.5e-6, 2e-6, 4e-6)] == [20, 7, 20]
+    swapped = [line.replace("=20", "=X").replace("=7", "=20").replace("=X", "=7") for line in commands]
+    assert [tolerance_in_force(swapped, moment) for moment in (0.5e-6, 2e-6, 4e-6)] == [7, 20, 7]
+
+
+def test_sweep_deck_keeps_the_default_tolerance():
+    text = model_bench.core_deck({"header": "header.spice", "netlist": "cells.spice"}, sweep_bench.sweep_holds())
+    assert "trtol" not in text and "\nrun\n" in text and "resume" not in text
+    assert model_bench.transient_commands(sweep_bench.sweep_holds()) == ["run"]
 
 
 # COMPILED MODEL
