@@ -1,7 +1,7 @@
 firth-ladder supply, reference and bias power
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/firth_ladder.spice
-.include selects.inc
+.include power_stimulus.inc
 .param vdd=1.8 vrefp=0.65 vrefn=0.15 ibias=10u
 
 * SUPPLY, REFERENCES, BIAS
@@ -23,26 +23,23 @@ xdut
 + vrefp vrefn ibias on out vdd 0 firth_ladder
 cload out 0 20p
 
+* STATES
+* One transient holds the six codes in turn, so only its first point is an operating point. Each state is averaged
+* from 1 us after its edge, when the buffer has settled.
+.tran 100n {power_end}
+
 * KLU halves the run time on the extracted array, with the same figures.
 .options klu
 
 .control
-let vdd_level = @vsup[dc]
-compose codes values 0 512 1023 0 512 1023
-compose ranges values 0 0 0 1 1 1
-let watts = codes * 0
-
-* STATES
-* Each state starts from its own operating point, so the window from 1 us on is settled. A 10 ns step over 6 us
-* gave the same figures to six digits at tt in twice the time.
+run
+let delivered = -v(vdd)*i(vsup) - v(refp_source)*i(vpos) - v(refn_source)*i(vneg) + v(ibias)*i(vbias)
+let watts = vector(6) * 0
 let i = 0
-while i < length(codes)
-  let code = codes[i]
-  let low = ranges[i]
-  source benches/setcode.ngs
-  tran 100n 3u
-  let delivered = -v(vdd)*i(vsup) - v(refp_source)*i(vpos) - v(refn_source)*i(vneg) + v(ibias)*i(vbias)
-  meas tran state_watts avg delivered from=1u to=3u
+while i < 6
+  let start = i * 3e-6 + 1e-6
+  let stop = (i + 1) * 3e-6
+  meas tran state_watts avg delivered from=$&start to=$&stop
   let watts[i] = state_watts
   let i = i + 1
 end
@@ -58,10 +55,9 @@ print p_code0_high_mw p_code512_high_mw p_code1023_high_mw p_code0_low_mw p_code
 print p_mw
 
 * OFF
-* The controller puts every select at 0 when off. The bias source still drives its 10 uA, to vss.
-let code = 0
-let low = 0
-source benches/setcode.ngs
+* The controller puts every select at 0 when off, which the walk's first state holds for this whole run. The off
+* state starts from its own operating point, because nanoamps of gate charging would linger after a step from on.
+* The bias source still drives its 10 uA, to vss.
 alter von dc = 0
 tran 100n 3u
 meas tran vdd_amps avg i(vsup) from=1u to=3u

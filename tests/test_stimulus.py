@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -140,3 +141,29 @@ def test_static_deck_runs_to_the_end_of_its_walk():
     include = (ROOT / "benches" / "static_stimulus.inc").read_text()
     end = next(line.split("=")[1] for line in include.split("\n") if line.startswith(".param static_end="))
     assert float(end.rstrip("u")) * 1e-6 == pytest.approx(stimulus.static_steps()[-1][1])
+
+
+# POWER WALK
+
+def test_committed_power_stimulus_is_current():
+    assert (ROOT / "benches" / "power_stimulus.inc").read_text() == stimulus.holds_include_text(stimulus.power_holds(),
+                                                                                               "power")
+
+
+def test_power_walk_starts_with_every_select_off():
+    """The off state's transient runs over the walk's first state, which must hold every select at 0."""
+    first = stimulus.power_holds()[0]
+    assert not any(dict(first.levels).values()) and first.hold >= 3e-6
+
+
+def test_power_deck_averages_each_state_after_its_edge():
+    deck = (ROOT / "benches" / "power.sp").read_text()
+    holds = stimulus.power_holds()
+    assert ".tran 100n {power_end}" in deck and "power_stimulus.inc" in deck
+    assert f"while i < {len(holds)}" in deck
+    start = re.search(r"let start = i \* (\S+) \+ (\S+)", deck)
+    stop = re.search(r"let stop = \(i \+ 1\) \* (\S+)", deck)
+    assert float(start[1]) == float(stop[1]) == stimulus.POWER_HOLD
+    assert 0.3 * stimulus.POWER_HOLD <= float(start[2]) < stimulus.POWER_HOLD
+    names = [f"p_code{code}_{'low' if low else 'high'}_mw" for code, low in stimulus.POWER_CODES]
+    assert all(f"let {name} = watts[{index}] * 1e3" in deck for index, name in enumerate(names))
