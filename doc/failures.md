@@ -136,6 +136,21 @@ names another corner.
   samples at slow_cold, against at most 0.027 LSB with the default tolerance, because the walk's 1.2 us holds ring
   with the longer steps there. The core run keeps ngspice's default. The static walk keeps trtol=20, because its
   2 us holds read within 8e-5 LSB of the default at slow_cold.
+- **The looser tolerance's loss at slow_cold came from the array patterns, not from the walk.** We ran the model
+  bench at slow_cold without mismatch with the tolerance raised for one part of the core run at a time. With
+  trtol=20 over the 0.5 us array patterns alone, model_match read 0.062 LSB, against 0.013 LSB with the default
+  everywhere. The ladder nodes still move by tens of microvolts at the end of a 0.5 us pattern there, and the
+  longer steps follow that tail less closely (largest ladder-node difference 16 uV against a run with Gear and
+  50 ns steps at tt). Holding each pattern 1 us with the buffer off read 0.0097 LSB at trtol=20, and the walk at
+  trtol=20 too read 0.0098 LSB, so the earlier note's cause (the walk's 1.2 us holds) was wrong. The patterns and
+  the walk now run at trtol=20 and the buffer's steps and wake-up at the default, which takes 23 % off the core
+  run's iterations at slow_cold (12,572 against 16,367). trtol=12 over 0.5 us patterns read 0.026 LSB, and
+  trtol=20 over 0.8 us patterns or trtol=50 over 1 us patterns 0.019 LSB.
+- **The power bench spent half its time on operating points.** Each of its seven states started from its own
+  operating point with gmin stepping. The six on states now run as one transient from a generated stimulus, each
+  averaged from 1 us after its edge, and read the same six powers to five digits at tt and fast_hot (0.39948 and
+  0.45089 mW at the worst code) in half the CPU time. The off state keeps its own operating point, because a step
+  from on would leave nanoamps of gate charging in its window.
 - **A 100 ns largest step rang on the function walk's levels.** It read range_glitch at 0.040 LSB in place of
   0.0066 LSB and the wake-up overshoot at 0.012 LSB in place of 0.0003 LSB (tt), which is trapezoidal ringing and
   not the circuit, so the walk keeps 50 ns. At 50 ns every figure matched the 20 ns run within 4 ns of wake-up and
@@ -225,7 +240,8 @@ stability, settle and power benches while the switches were added.
 - **The array fit left a residual at the first all-vrefp pattern.** That pattern follows a 1 V swing of the output,
   and after 0.5 us the buffer was still slewing, so its input drew about 9 nA from the summing node. The fit read it
   as a current-law residual of 1.9e-4 of the currents at tt (model bench, nominal run), over the fit's own bound.
-  The pattern is now held for 3 us, and the other patterns, which move the output little, keep 0.5 us. The fit's
+  The pattern was then held for 3 us. The patterns now run with the buffer off, so its input draws no current
+  while they change, and every pattern is held 1 us. The fit's
   bound was raised to 5e-4, because with every pattern settled the residual is still 1.0e-4 at slow_cold, spread
   evenly over the patterns (samples 1 and 2 of `make sweep`'s model runs). The reference currents scatter by a few
   nanoamps within a settled hold, so a check of their settling could not tell the slewing case from the others.
