@@ -63,11 +63,12 @@ def _pwl(points):
 
 
 def _levels(changes, start, edge=EDGE):
-    """Breakpoints of a logic signal that takes the value of each (time, level) change with the given edge."""
+    """Breakpoints of a logic signal that takes the value of each (time, level) change with the given edge, or with
+    the edge of a change given as (time, level, edge)."""
     points, now = [(0.0, start)], start
-    for time, level in changes:
+    for time, level, *own in changes:
         if level != now:
-            points += [(time, now), (time + edge, level)]
+            points += [(time, now), (time + (own[0] if own else edge), level)]
             now = level
     return points
 
@@ -203,6 +204,7 @@ def power_holds():
 
 HALVES = tuple(selects(0, HIGH))
 PATTERN_HOLD = 1e-6         # long enough for the ladder nodes' tail at slow_cold under the looser tolerance
+PATTERN_EDGE = 50e-9        # the patterns are read settled, and a slower edge takes a fifth off their iterations
 OFF_HOLD = 3e-6
 WAKE_HOLD = 12e-6          # the wake-up is allowed 10 us
 POLE_STEP = (512, 544)     # 31 mV at the output, small enough to stay off the slew limit
@@ -217,6 +219,7 @@ class Hold:
     code: int = -1
     low: int = HIGH
     on: int = 1
+    edge: float = SELECT_EDGE
 
 
 def code_hold(tag, code, low, hold):
@@ -238,7 +241,7 @@ def core_holds():
     # The array patterns run with the buffer off, so that its input draws no current from the summing node while
     # the output moves, and the patterns settle as the array alone does
     patterns = [off] + [{**off, half: 1} for half in HALVES] + [on] + [{**on, half: 0} for half in HALVES]
-    holds = [Hold("array", tuple(levels.items()), PATTERN_HOLD, on=0) for levels in patterns]
+    holds = [Hold("array", tuple(levels.items()), PATTERN_HOLD, on=0, edge=PATTERN_EDGE) for levels in patterns]
 
     # Power-down as the controller does it: every select at 0 while on is low, then the code and on on one edge
     holds += [Hold("off", tuple(off.items()), OFF_HOLD, 0, HIGH, on=0)]
@@ -270,8 +273,8 @@ def hold_inputs(holds):
     starts = [start for start, _ in hold_times(holds)]
     inputs = {}
     for half in HALVES:
-        changes = [(start, dict(hold.levels)[half]) for start, hold in zip(starts, holds)]
-        inputs[half] = _levels(changes, changes[0][1], SELECT_EDGE)
+        changes = [(start, dict(hold.levels)[half], hold.edge) for start, hold in zip(starts, holds)]
+        inputs[half] = _levels(changes, changes[0][1])
     return inputs
 
 
