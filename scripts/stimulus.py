@@ -106,7 +106,11 @@ WALKS = {"function": FUNCTION_WALK, "settle": SETTLE_WALK}
 # The static bench drives the 42 selects straight from sources, so that one transient visits every code.
 
 SELECT_OHMS = "2k"     # output resistance of a sky130_fd_sc_hd flip-flop
-SELECT_EDGE = 10e-9
+SELECT_EDGE = 10e-9    # into the model bench's buffer steps and wake-up, and of on
+
+# Holds that are read settled are entered with slower edges, because ngspice restarts its step at a tenth of an
+# edge: 50 ns edges take a sixth off the static walk's iterations and a fifth off the array patterns'.
+SETTLED_EDGE = 50e-9
 
 
 WALK_HOLD = 1.2e-6         # a 63-code step settles to 0.002 LSB at tt
@@ -204,7 +208,6 @@ def power_holds():
 
 HALVES = tuple(selects(0, HIGH))
 PATTERN_HOLD = 1e-6         # long enough for the ladder nodes' tail at slow_cold under the looser tolerance
-PATTERN_EDGE = 50e-9        # the patterns are read settled, and a slower edge takes a fifth off their iterations
 OFF_HOLD = 3e-6
 WAKE_HOLD = 12e-6          # the wake-up is allowed 10 us
 POLE_STEP = (512, 544)     # 31 mV at the output, small enough to stay off the slew limit
@@ -213,17 +216,17 @@ WAKE_CODE = CODES - 1
 
 @dataclasses.dataclass(frozen=True)
 class Hold:
-    tag: str               # "array", "pole", "slew", "off", "wake" or "walk"
+    tag: str               # "array", "pole", "slew", "off", "wake", "walk" or a bench's own, such as "power"
     levels: tuple          # (select, level) of every half
     hold: float
     code: int = -1
     low: int = HIGH
     on: int = 1
-    edge: float = SELECT_EDGE
+    edge: float = SETTLED_EDGE
 
 
-def code_hold(tag, code, low, hold):
-    return Hold(tag, tuple(selects(code, low).items()), hold, code, low)
+def code_hold(tag, code, low, hold, edge=SETTLED_EDGE):
+    return Hold(tag, tuple(selects(code, low).items()), hold, code, low, edge=edge)
 
 
 def core_walk():
@@ -241,14 +244,14 @@ def core_holds():
     # The array patterns run with the buffer off, so that its input draws no current from the summing node while
     # the output moves, and the patterns settle as the array alone does
     patterns = [off] + [{**off, half: 1} for half in HALVES] + [on] + [{**on, half: 0} for half in HALVES]
-    holds = [Hold("array", tuple(levels.items()), PATTERN_HOLD, on=0, edge=PATTERN_EDGE) for levels in patterns]
+    holds = [Hold("array", tuple(levels.items()), PATTERN_HOLD, on=0) for levels in patterns]
 
     # Power-down as the controller does it: every select at 0 while on is low, then the code and on on one edge
-    holds += [Hold("off", tuple(off.items()), OFF_HOLD, 0, HIGH, on=0)]
-    holds += [code_hold("wake", WAKE_CODE, HIGH, WAKE_HOLD)]
+    holds += [Hold("off", tuple(off.items()), OFF_HOLD, 0, HIGH, on=0, edge=SELECT_EDGE)]
+    holds += [code_hold("wake", WAKE_CODE, HIGH, WAKE_HOLD, SELECT_EDGE)]
 
-    holds += [code_hold("slew", code, HIGH, STEP_HOLD) for code in (0, CODES - 1, 0)]
-    holds += [code_hold("pole", code, HIGH, STEP_HOLD) for code in POLE_STEP]
+    holds += [code_hold("slew", code, HIGH, STEP_HOLD, SELECT_EDGE) for code in (0, CODES - 1, 0)]
+    holds += [code_hold("pole", code, HIGH, STEP_HOLD, SELECT_EDGE) for code in POLE_STEP]
     return holds + walk_holds(core_walk(), previous=POLE_STEP[-1])
 
 

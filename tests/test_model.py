@@ -614,21 +614,21 @@ def test_core_run_holds_the_buffer_off_through_the_array_patterns():
     assert all(hold.on for hold in holds[last + 2:])
 
 
-def test_core_run_edges_are_slow_only_into_the_array_patterns():
+def test_core_run_enters_only_the_settled_holds_slowly():
     holds = stimulus.core_holds()
     times = stimulus.hold_times(holds)
     inputs = stimulus.hold_inputs(holds)
-    for hold, (start, _) in zip(holds, times):
-        expected = stimulus.PATTERN_EDGE if hold.tag == "array" else stimulus.SELECT_EDGE
-        assert hold.edge == expected
-    assert stimulus.PATTERN_EDGE > stimulus.SELECT_EDGE
-    # seg_a1 turns on alone in the second pattern and falls back into the third, then the walk moves it at 10 ns
+    for hold in holds:
+        expected = stimulus.SETTLED_EDGE if hold.tag in ("array", "walk") else stimulus.SELECT_EDGE
+        assert hold.edge == expected, hold.tag
+    assert stimulus.SETTLED_EDGE > stimulus.SELECT_EDGE
+    # seg_a1 turns on alone in the second pattern and off again in the third, and the slew steps move it at 10 ns
     points = inputs["seg_a1"]
     second, third = times[1][0], times[2][0]
-    assert (second, 0) in points and (second + stimulus.PATTERN_EDGE, 1) in points
-    assert (third, 1) in points and (third + stimulus.PATTERN_EDGE, 0) in points
-    walk = [start for hold, (start, _) in zip(holds, times) if hold.tag == "walk" and dict(hold.levels)["seg_a1"]][0]
-    assert (walk + stimulus.SELECT_EDGE, 1) in points
+    assert (second, 0) in points and (second + stimulus.SETTLED_EDGE, 1) in points
+    assert (third, 1) in points and (third + stimulus.SETTLED_EDGE, 0) in points
+    slew = [start for hold, (start, _) in zip(holds, times) if hold.tag == "slew" and dict(hold.levels)["seg_a1"]][0]
+    assert (slew, 0) in points and (slew + stimulus.SELECT_EDGE, 1) in points
 
 
 def test_on_source_rises_once_at_the_wake_up():

@@ -146,6 +146,17 @@ names another corner.
   the walk now run at trtol=20 and the buffer's steps and wake-up at the default, which takes 23 % off the core
   run's iterations at slow_cold (12,572 against 16,367). trtol=12 over 0.5 us patterns read 0.026 LSB, and
   trtol=20 over 0.8 us patterns or trtol=50 over 1 us patterns 0.019 LSB.
+- **Holds read settled spent a fifth of their iterations on 10 ns select edges.** Each edge restarts ngspice's step
+  at a tenth of the edge. With 50 ns edges into the array patterns, the pattern part of the core run took 5,951
+  iterations against 7,408 (slow_cold, sample 1), its readings moved by at most 1.2 nA and 0.1 uV and the fitted
+  conductances by 1.4e-4 of their value, and 100 ns or 200 ns edges gained little more. The static walk took 3,702
+  iterations against 4,404 (slow_cold, sample 1), and its DNL moved by at most 0.0003 LSB in samples 1 and 2 at
+  slow_cold and fast_hot. Every hold that is read settled (static, array and power benches, the core run's patterns
+  and walk) is now entered with 50 ns edges, and the core run's buffer steps, off hold and wake-up keep 10 ns.
+- **The array bench's operating point stepped gmin through the op-amp.** The buffer that loads its summing node was
+  on, so its operating point took 522 iterations and the run 16 s at tt. Held off, the buffer's input pair still
+  loads the node with its gates, the span ratio reads the same to twelve digits (tt, sample 1), and the run takes
+  11 s with 194 iterations in its operating point (runs of its deck by hand).
 - **The power bench spent half its time on operating points.** Each of its seven states started from its own
   operating point with gmin stepping. The six on states now run as one transient from a generated stimulus, each
   averaged from 1 us after its edge, and read the same six powers to five digits at tt and fast_hot (0.39948 and
