@@ -160,9 +160,10 @@ outside CI, on the schematic without mismatch. Each finding below was repaired o
      - low
      - The static bench prints the offset at code 0 against 2 VREFN and the gain error from its mismatch samples,
        and the datasheet states them.
-     - Printed rows offset and gain_error, 10 samples at each locked corner. In the CI run that the README names,
-       the offset reads -4.4 to 3.4 mV at the output in nine samples and -12.5 mV in sample 8, past the rows' own
-       bound of 10 mV (listed in signoff/pending).
+     - Printed rows offset and gain_error, 10 samples at each locked corner. In release 1.0 the offset read -4.4 to
+       3.4 mV at the output in nine samples and -12.5 mV in sample 8, past the rows' own bound of 10 mV. With the
+       larger input pair of release 1.1 (R18) every sample lies within -6.03 to 2.24 mV (CI run named in the
+       README).
    * - R12
      - sw_half wrote its fingers as m={fingers} without mult, so a switch drew the mismatch of one finger.
      - low

@@ -25,8 +25,8 @@ low range. With VREFN = 0.15 V and VREFP = 0.65 V that is 0.3 V to 1.299 V (LSB 
 
 ## RESULTS
 
-Every figure in this section is from the CI run of commit CI5_COMMIT (`time bash .ci/run` on a fresh clone beside
-../shared, 2026-12-21, 8 cores, CI5_WALL from start to end, CI5_CPU CPU-minutes of user time), unless a paragraph
+Every figure in this section is from the CI run of commit 3344ff1 (`time bash .ci/run` on a fresh clone beside
+../shared, 2026-12-21, 8 cores, 1206 s from start to end, 93.6 CPU-minutes of user time), unless a paragraph
 names another run. Both configurations ended in SIGNOFF PASS. The array is drawn: every whole-circuit bench and the
 model bench simulate the Magic extraction of build/gds/dac_array.gds (capacitance only) with the op-amp's
 schematic, marked "extracted array" below. The stability bench runs the buffer alone, so its figures are schematic.
@@ -37,12 +37,12 @@ and max of each.
 
 | Row | Limit | Worst figure | Corner | From |
 |---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.192 LSB (all: 0.091 to 0.192) | slow_cold, sample 10 | extracted array, mismatch |
+| dnl | at most 0.5 LSB | 0.191 LSB (all: 0.091 to 0.191) | slow_cold, sample 10 | extracted array, mismatch |
 | span_ratio | 0.499 to 0.501 | 0.49965 (all: 0.49965 to 0.50034) | slow_cold, sample 6 | extracted array, mismatch |
-| inl_high | at most 1 LSB | MODEL_INL_HIGH | | model, mismatch |
-| inl_low | at most 1 LSB | MODEL_INL_LOW | | model, mismatch |
-| monotonic | at least 0 LSB | MODEL_STEP | | model, mismatch |
-| model_match | at most 0.15 LSB | MODEL_MATCH | | model against extracted array, mismatch |
+| inl_high | at most 1 LSB | 0.313 LSB (all: 0.107 to 0.313) | slow_cold, sample 2 | model, mismatch |
+| inl_low | at most 1 LSB | 0.345 LSB (all: 0.170 to 0.345) | fast_hot, sample 3 | model, mismatch |
+| monotonic | at least 0 LSB | 0.801 LSB (all: 0.801 to 0.917) | fast_hot, sample 3 | model, mismatch |
+| model_match | at most 0.15 LSB | 0.022 LSB (all: 0.002 to 0.022) | slow_cold, sample 1 | model against extracted array, mismatch |
 | settling | at most 2 us | 0.974 us (all: 0.707 to 0.974) | slow_cold | extracted array |
 | phase_margin | at least 55 deg | 76.1 deg (all: 76.1 to 87.2) | fast_hot | schematic |
 | noise | at most 150 nV/rtHz | 76.4 nV/rtHz (all: 55.9 to 76.4) | fast_hot | extracted array |
@@ -55,8 +55,8 @@ and max of each.
 | flow_violations | 0 | 0 | slow and fast Liberty | routed dac_ctrl |
 | setup_slack | at least 0 ns | 7.292 ns (recovery of rst_n) | slow Liberty corner | routed dac_ctrl |
 | hold_slack | at least 0 ns | 0.337 ns (code[5] to bit_a[5]) | fast Liberty corner | routed dac_ctrl |
-| inl_high_stretch, inl_low_stretch | at most 0.5 LSB | MODEL_INL_BOTH | as above | model, mismatch |
-| sfdr_stretch | at least 66 dB | MODEL_SFDR | | model, mismatch |
+| inl_high_stretch, inl_low_stretch | at most 0.5 LSB | 0.313 and 0.345 LSB | as above | model, mismatch |
+| sfdr_stretch | at least 66 dB | 72.1 dB (all: 72.1 to 72.8) | fast_hot, sample 3 | model, mismatch |
 
 ### Power-down
 
@@ -68,34 +68,37 @@ controller does when off, for a 3 us transient after its operating point.
 | Row | Bound | Worst figure | Corner | From |
 |---|---|---|---|---|
 | powerup_peak, output above vss until en's edge | at most 10 mV | 3.73 mV (all: 2.26 to 3.73) | fs_hot | extracted array |
-| wakeup, en's edge to within 0.5 LSB of code 1023 | at most 10 us | 2.39 us (all: 1.75 to 2.39) | slow_cold | extracted array |
-| wakeup_overshoot, past the code's level | at most 0.5 LSB | 0.0093 LSB (all: 0 to 0.0093) | fast_hot | extracted array |
+| wakeup, en's edge to within 0.5 LSB of code 1023 | at most 10 us | 2.39 us (all: 1.74 to 2.39) | slow_cold | extracted array |
+| wakeup_overshoot, past the code's level | at most 0.5 LSB | 0.0094 LSB (all: 0 to 0.0094) | fast_hot | extracted array |
 | off_current, vdd, vrefp and vrefn with on = 0 | at most 1 uA at tt | 0.0012 uA | tt | extracted array |
 | off_current_corners, printed | at most 1 uA | 0.49 uA (all: 0.0004 to 0.49) | fs_hot | extracted array |
 
 The off current is nearly all leakage of the LVT output device from vdd (493 nA at fs_hot, 169 nA at fast_hot,
-1.1 nA at tt), and the array's switches add under 0.1 nA at tt. Off, the output sits 0.1 mV or less above vss at every
-corner.
+1.1 nA at tt), and the array's switches add under 0.1 nA at tt. Off, the output sits at most 0.12 mV above vss
+(power bench, every corner).
 
 The planted faults were all caught:
 
 | Fault | Caught by |
 |---|---|
-| short_unit: a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high_typical, SHORT_UNIT in its one nominal model run at tt |
-| miller_tenth: the Miller capacitor at a tenth of its value | phase_margin, MILLER at the four corners |
-| ibias_pulldown: the pull-down of the bias mirror's gate wired to nsink in place of ibias | off_current, IBIAS at tt |
-| early_segment: the decoder turns segment 8 on one code early | logic_bench, EARLY mismatches |
+| short_unit: a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high_typical, 3.23 LSB in its one nominal model run at tt |
+| miller_tenth: the Miller capacitor at a tenth of its value | phase_margin_typical, -22.5 deg at tt |
+| ibias_pulldown: the pull-down of the bias mirror's gate wired to nsink in place of ibias | off_current, 21.6 uA at tt |
+| early_segment: the decoder turns segment 8 on one code early | logic_bench, 50318 mismatches |
 | strap_unit: a unit strapped to the neighbouring segment's x wire (signoff/dac_array.toml) | lvs |
 
 short_unit names inl_high_typical, the same figure as inl_high in one nominal model run at tt, so that the fault
-reruns one model run and not the fifteen of inl_high, which keeps its samples and corners.
+reruns one model run and not the fifteen of inl_high, which keeps its samples and corners. miller_tenth names
+phase_margin_typical, the typical corner's share of phase_margin, for the same reason.
 
 ### Model
 
 The model bench runs once for each corner and sample, and once more at tt without mismatch for inl_high_typical.
-One transient of the transistor core (extracted array, op-amp schematic) holds 86 select patterns of the array, a
-small step and two full-scale steps of the buffer, 3 us off with every select at 0, a wake-up into code 1023, and
-then the static bench's 44 codes, both ends of the low range among them. From the patterns it fits each half's
+One transient of the transistor core (extracted array, op-amp schematic) holds 86 select patterns of the array with
+the buffer off, 3 us off with every select at 0, a wake-up into code 1023, two full-scale steps and a small step of
+the buffer, and then the static bench's 44 codes, both ends of the low range among them. The patterns and the walk,
+which are read settled, run at trtol=20, and the steps and the wake-up at ngspice's default (doc/failures.md,
+"Benches"). From the patterns it fits each half's
 conductance to vrefp and to vrefn, the series and termination conductances and the switches' leakage, by least
 squares over the reference currents and the current law at the summing node and the five ladder nodes. From the
 walk it fits the buffer's offset, gain and cubic term, and from the steps its time constant, slew rate and wake-up
@@ -106,13 +109,24 @@ its levels, span ratio, time constant and slope with the core's own.
 
 | Fitted or printed | All runs | tt mean |
 |---|---|---|
-MODEL_TABLE
+| buffer gain | 1.9992 to 2.0010 | 2.0002 |
+| buffer offset at its output | -6.12 to 2.09 mV | -0.68 mV |
+| closed-loop time constant | 84.7 to 111.0 ns | 96.7 ns |
+| slew rate, 20 % to 80 % of both full-scale steps | 2.24 to 3.23 V/us | 2.78 V/us |
+| wake-up, on's edge to within 0.5 LSB of code 1023 | 1.85 to 2.47 us | 2.16 us |
+| wake-up delay of the card | 1.01 to 1.32 us | 1.20 us |
+| largest reference current | 25.4 to 30.9 uA (code 1023, low range) | 27.7 uA |
+| SFDR, high range and low range | 72.4 to 73.0 dB and 72.1 to 73.4 dB | |
 
 The printed rows of the model bench, with bounds of our own:
 
 | Row | Own bound | Worst figure | Corner |
 |---|---|---|---|
-MODEL_ROWS
+| model_levels, largest level difference at the 44 walk codes | at most 0.5 LSB | 0.015 LSB (all: 0.004 to 0.015) | slow_cold, sample 3 |
+| model_span_ratio, model less transistors | -1e-4 to 1e-4 | 1.7e-05 (all: -1.2e-05 to 1.7e-05) | fast_hot, sample 1 |
+| model_tau, compiled model against the core | -5 to 5 % | -0.0047 % (all: -0.0047 to -0.0015) | tt, sample 3 |
+| model_slew, compiled model against the core | -5 to 5 % | 0.0074 % (all: 0.0026 to 0.0074) | fast_hot, sample 3 |
+| sfdr_added, worse range | at least 66 dB | 72.3 dB (all: 72.3 to 80.4) | fast_hot, sample 3 |
 
 Ideal 10-bit codes of the specified sine reach only 72.9 dB of SFDR, with the largest spur at the 21st harmonic,
 so sfdr_stretch shows mostly the codes. sfdr_added takes each harmonic of the model's output less that of the
@@ -176,7 +190,52 @@ the drawing and gives the hand estimates of wire resistance.
 
 ### Run times
 
-RUN_TIMES
+The whole CI run (`time bash .ci/run` on a fresh clone, 8 cores) took 1206 s and 93.6 CPU-minutes of user time:
+`make function` as a new user runs it, pytest, the array's configuration on two cores beside the models
+configuration on six, and the open items. The models configuration spent 848 s on its rows and 133 s on its
+planted faults, the array's 222 s on its row. Wall time of each run, one ngspice thread each, from the files of its
+run folder:
+
+| Bench | Runs | Mean | Longest | CPU-minutes |
+|---|---|---|---|---|
+| static | 30 | 50 s | 82 s | 24.7 |
+| model | 16 | 116 s | 171 s | 30.9 |
+| function | 4, and 1 more in `make function` | 202 s, and 160 s | 205 s | 13.5 and 2.7 |
+| settle | 4 | 52 s | 53 s | 3.5 |
+| power | 4 | 27 s | 28 s | 1.8 |
+| noise | 4 | 27 s | 29 s | 1.8 |
+| stability | 4 | 25 s | 26 s | 1.6 |
+| flow | 1 | 174 s | | 2.9 |
+| logic | 1 | 13 s | | 0.2 |
+| array | 30 | 13 s | 15 s | 6.6 |
+
+The faults reran one model run (short_unit, 132 s with its layout build), one power run (ibias_pulldown, 38 s),
+one stability run (miller_tenth, 26 s) and the logic bench (early_segment, 12 s).
+
+Our budget for the whole CI is 100 CPU-minutes. The machine that runs CI differs from run to run, so the same
+commit does not take the same time everywhere: the run of commit d878961 took 104.4 CPU-minutes, and the run of
+commit 7fe7402 here took 105.1, although it carried the first cuts below, because this machine ran each static run
+in 50 to 60 s where the earlier one took 41 s. The cuts of this release, each with its measurements in
+doc/failures.md ("Benches"):
+
+- The model bench's core run holds the array patterns 1 us each with the buffer off, and runs them and the walk at
+  trtol=20. Its buffer steps and wake-up keep ngspice's default. This took the core run from 16,367 to 12,572
+  iterations at slow_cold without mismatch, before the slower edges below, with model_match at 0.0098 LSB in place
+  of 0.0128.
+- Every hold that is read settled is entered with 50 ns select edges in place of 10 ns, which took a sixth off the
+  static walk's iterations and a fifth off the array patterns'.
+- The power bench runs its six on states as one transient, and the array bench holds the buffer that loads its
+  summing node off, so that each needs one operating point with less stepping.
+- The Miller fault reruns one stability run, at tt, in place of four.
+
+Earlier cuts of this release: a short-unit fault that reruns one model run in place of fifteen, a model bench that
+compares the low range by its span ratio, shorter walks and larger time steps where the figures did not move,
+noopiter for the operating points, and the array bench as one transient. A machine with 2 cores would need about
+50 minutes.
+
+The static bench is one transient walk of the 44 codes. At tt, samples 1 and 2, on the extracted array, its levels
+equal plain operating points within 0.00012 LSB. That comparison ran the operating-point deck of commit 3d4534c
+and the walk of commit aa84358 through `signoff sim ... static --corner tt --samples 2`, in separate clones.
 
 ### Crossed corners
 
@@ -216,7 +275,7 @@ The open items, with their reasons, are in signoff/pending, which CI prints.
 ## USE
 
 doc/datasheet.md is the IP's datasheet. The IP needs its references from sources of at most 1 Ohm each. The array
-draws a code-dependent current from VREFP and returns it through VREFN, up to IREF_MAX at fast_hot at code 1023 of
+draws a code-dependent current from VREFP and returns it through VREFN, up to 30.9 uA at fast_hot at code 1023 of
 the low range (model bench of the CI run above, extracted array), and by analysis a series resistance bends the
 transfer by about 0.02 LSB per ohm in the high range. The bias is 10 uA flowing into the ibias pin.
 

@@ -5,14 +5,14 @@ res_high_po array sums 15 unary segments and a 6-bit R-2R ladder at one node, an
 gain of 2 drives the pin into 10 kOhm in parallel with 20 pF. A range bit selects a low range of half the span and
 half the step. Every array unit is split into two matched halves, and in the low range one half of each active
 unit is switched to VREFP and the other to VREFN, so the span ratio rests on resistor matching alone and no mid
-reference exists. A small SystemVerilog controller registers the code on the update clock and drives the 42 half
-selects.
+reference exists. A small SystemVerilog controller registers the code, the range and the enable on the update clock,
+and drives the 42 half selects and the buffer's on input.
 
 ```
  code[9:0] ─┐   ┌──────────┐ seg_a/b[15]  ┌──────────────────────┐ sum ┌────────┐
  low_range ─┼──►│ dac_ctrl │─────────────►│ dac_array            │────►│ buffer │──► out
- clk, rst_n ┘   │ (RTL)    │ bit_a/b[6]   │ 44 sw_half, 68 units │     │ gain 2 │   10 k || 20 p
-                └──────────┘              └──────────────────────┘     └────────┘
+ clk, rst_n ┤   │ (RTL)    │ bit_a/b[6]   │ 44 sw_half, 68 units │     │ gain 2 │   10 k || 20 p
+ en ────────┘   └──────────┘──── on ─────────────────────────────────►└────────┘
                                  vrefp, vrefn ┘                 ibias 10 uA ┘
 ```
 
@@ -78,7 +78,7 @@ temperature and passives were run once outside CI, and every row was met there (
 
 ## ELECTRICAL CHARACTERISTICS
 
-Every figure below comes from the CI run of commit CI5_COMMIT (`bash .ci/run` on a fresh clone, 2026-12-21), unless
+Every figure below comes from the CI run of commit 3344ff1 (`bash .ci/run` on a fresh clone, 2026-12-21), unless
 its row names another run. Min and max are taken over the corners tt, slow_cold, fast_hot and fs_hot, or over the
 three locked corners and their fixed-seed mismatch samples where the source says "mismatch" (10 samples a corner
 for the static bench, 5 for the model bench). Typ is tt, and the mean of the tt samples for rows with mismatch.
@@ -88,10 +88,12 @@ and "model" the Verilog-A model with its parameters fitted by the model bench at
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 10 | | bit | | |
-MODEL_INL_ROWS
-| DNL | largest magnitude at the 15 unary transitions and 6 binary carries, high range | 0.091 | 0.146 | 0.192 | LSB | at most 0.5 | extracted, mismatch |
+| INL, high range | largest magnitude, endpoint fit, all 1024 codes | 0.107 | 0.190 | 0.313 | LSB | at most 1.0 | model, mismatch |
+| INL, low range | largest magnitude, endpoint fit, own LSB | 0.170 | 0.234 | 0.345 | LSB | at most 1.0 | model, mismatch |
+| Smallest step | either range, own LSB | 0.801 | 0.861 | 0.917 | LSB | at least 0 | model, mismatch |
+| DNL | largest magnitude at the 15 unary transitions and 6 binary carries, high range | 0.091 | 0.146 | 0.191 | LSB | at most 0.5 | extracted, mismatch |
 | Span ratio | low-range span over high-range span | 0.49965 | 0.50002 | 0.50034 | | 0.499 to 0.501 | extracted, mismatch |
-MODEL_MATCH_ROWS
+| Model against transistors | largest endpoint-fit INL difference at both codes of the 21 major transitions, same seed | 0.002 | 0.006 | 0.022 | LSB | at most 0.15 | model against extracted, mismatch |
 | Offset | code 0, high range, against 2 VREFN | -6.03 | -0.25 | 2.24 | mV | none (own bound 10) | extracted, mismatch |
 | Op-amp input offset sigma | 30 seeds of the op-amp in the buffer's feedback, tt (`make offset` at commit 0c2d347) | | 0.951 | | mV | none (own goal 0.7, not met) | schematic, mismatch |
 | Gain error | high-range span against 2 (VREFP - VREFN) 1023/1024 | -0.055 | 0.004 | 0.051 | % | none (own bound 0.5) | extracted, mismatch |
@@ -100,14 +102,15 @@ MODEL_MATCH_ROWS
 | Whole-circuit error | output against the ideal line, code walk in both ranges | 0.085 | 0.139 | 0.199 | LSB | at most 1 at tt, 2 at every corner | extracted |
 | Phase margin | gain 2, 10 kOhm and 20 pF, worst of 0.3, 0.8 and 1.3 V out | 76.1 | 81.5 | 87.2 | deg | at least 55 | schematic |
 | Open-loop gain | 0.3 V out, 8 kOhm total load | 87.6 | 98.4 | 100.0 | dB | none | schematic |
-MODEL_DYN_ROWS
+| Closed-loop time constant | 31 mV step at 0.8 V out | 84.7 | 96.7 | 111.0 | ns | none | block runs of the model bench, mismatch |
+| Slew rate | 20 % to 80 % of a full-scale step, mean of both directions | 2.24 | 2.78 | 3.23 | V/us | none | block runs of the model bench, mismatch |
 | Output noise density | 10 kHz, code 512, high range | 55.9 | 67.1 | 76.4 | nV/rtHz | at most 150 | extracted, .noise |
 | Power | supply, references and bias, load removed, worst of six codes | 0.351 | 0.399 | 0.451 | mW | at most 0.6 at tt | extracted |
 | Off current | vdd, vrefp and vrefn with on = 0 | 0.0004 | 0.0012 | 0.49 | uA | at most 1 at tt (own bound) | extracted |
 | Power-up peak | output above vss, 10 us supply ramp with rst_n low, until en's edge | 2.26 | 2.26 | 3.73 | mV | at most 10 (own bound) | extracted |
-| Wake-up time | en's clock edge to within 0.5 LSB of code 1023 | 1.75 | 2.05 | 2.39 | us | at most 10 (own bound) | extracted |
-| Wake-up overshoot | past the code's level | 0 | 0.0003 | 0.0093 | LSB | at most 0.5 (own bound) | extracted |
-| Reference current | largest of VREFP and VREFN over the held codes | MODEL_IREF | uA | none | extracted, mismatch |
+| Wake-up time | en's clock edge to within 0.5 LSB of code 1023 | 1.74 | 2.05 | 2.39 | us | at most 10 (own bound) | extracted |
+| Wake-up overshoot | past the code's level | 0 | 0.0003 | 0.0094 | LSB | at most 0.5 (own bound) | extracted |
+| Reference current | largest of VREFP and VREFN over the held codes | 25.4 | 27.7 | 30.9 | uA | none | extracted, mismatch |
 | Setup slack | clk at 20 ns, slow and fast Liberty corners, 5 % derate | | 7.29 | | ns | at least 0 | routed dac_ctrl |
 | Hold slack | same | | 0.337 | | ns | at least 0 | routed dac_ctrl |
 | Routing violations | DRC, antenna and unrouted nets | | 0 | | | 0 | routed dac_ctrl |
@@ -192,34 +195,32 @@ has no vdd or ibias pin.
   offset are fitted with the bench's load of 10 kOhm in parallel with 20 pF, and hold for that load.
 - The tanh limiter softens the knee, so the model slews more slowly than its card value. tau and slew_rate are
   therefore chosen so that the compiled model reproduces the core's 10 % to 90 % time of the 31 mV step at 0.8 V
-  and its mean 20 % to 80 % slope of the full-scale steps both ways. At tt the card reads 2.95 V/us for a
+  and its mean 20 % to 80 % slope of the full-scale steps both ways. At tt the card reads 3.20 V/us for a
   measured slope of 2.76 V/us (nominal tt run of the CI run named below).
-- The core run holds on low for 3 us with every select at 0, then raises on with code 1023. t_wake is the time
-  from on's rise to within 0.5 LSB of the final level, less the time that the model's own slew and pole take from
-  0 V, and never below zero.
+- The core run holds the array patterns with on low, then 3 us with every select at 0, then raises on with code
+  1023. t_wake is the time from on's rise to within 0.5 LSB of the final level, less the time that the model's own
+  slew and pole take from 0 V, and never below zero.
 
 The model is driven from dac_ctrl in ngspice through the subcircuit dac_ctrl_drive in benches/dac_ctrl_drive.inc.
 Its outputs carry the model's port names, seg_a1 to bit_b5 and then on, each through 2 kOhm, and with on low every
 select is 0. The card's vth must be half the vdd parameter, which sets the drive's high level.
 
 The model bench compares the compiled model with the same run's transistor core. The rows below print only and
-their bounds are our own. The figures are from `signoff sim` of the model bench at commits 5cc26d5 and c28f751,
-which differ only in a comment of the model, at tt and slow_cold without mismatch and at tt samples 1 and 2
-(extracted array, op-amp schematic).
+their bounds are our own. The figures are from the CI run of commit 3344ff1, over the three locked corners and
+five mismatch samples each (extracted array, op-amp schematic).
 
-| Figure | Own bound | tt | slow_cold | tt, samples 1 and 2 |
-|---|---|---|---|---|
-| largest level difference at the 84 walk codes, high-range LSB | at most 0.5 | 0.012 | 0.012 | 0.011 to 0.012 |
-| INL difference at the low range's 42 transition codes, own LSB | at most 0.15 | 0.008 | 0.017 | 0.007 to 0.011 |
-| span ratio, model less transistors | -1e-4 to 1e-4 | 6.7e-6 | -4.8e-6 | 2.2e-6 to 1.1e-5 |
-| time constant of the compiled model against the core | -5 to 5 % | -0.002 % | -0.003 % | -0.004 to -0.003 % |
-| slope of the compiled model against the core | -5 to 5 % | 0.003 % | 0.003 % | 0.004 % |
-| SFDR added to the ideal codes, worse range | at least 66 dB | 83.1 dB | 77.9 dB | 74.0 to 78.0 dB |
+| Row | Own bound | Worst figure | Corner |
+|---|---|---|---|
+| model_levels, largest level difference at the 44 walk codes | at most 0.5 LSB | 0.015 LSB (all: 0.004 to 0.015) | slow_cold, sample 3 |
+| model_span_ratio, model less transistors | -1e-4 to 1e-4 | 1.7e-05 (all: -1.2e-05 to 1.7e-05) | fast_hot, sample 1 |
+| model_tau, compiled model against the core | -5 to 5 % | -0.0047 % (all: -0.0047 to -0.0015) | tt, sample 3 |
+| model_slew, compiled model against the core | -5 to 5 % | 0.0074 % (all: 0.0026 to 0.0074) | fast_hot, sample 3 |
+| sfdr_added, worse range | at least 66 dB | 72.3 dB (all: 72.3 to 80.4) | fast_hot, sample 3 |
 
 Ideal 10-bit codes of the specified sine, held for 5 us each, reach only 72.9 dB of SFDR, with the largest spur at
-the 21st harmonic (scripts/model_bench.py, ideal_sfdr_db). The model's SFDR of 72.5 to 72.9 dB in these runs
-therefore shows the codes' quantization. The added SFDR compares each harmonic of the model's output with that of
-the ideal held codes, scaled and delayed by the fundamental's gain and phase, and takes the fundamental against the
+the 21st harmonic (scripts/model_bench.py, ideal_sfdr_db). The model's SFDR in the characteristics therefore
+shows mostly the codes' quantization. The added SFDR compares each harmonic of the model's output with that of the
+ideal held codes, scaled and delayed by the fundamental's gain and phase, and takes the fundamental against the
 largest difference.
 
 ## DEPARTURES FROM THE SPECIFICATION'S WORDING
@@ -234,16 +235,16 @@ largest difference.
 ## VERIFICATION
 
 The configurations in signoff/ hold every row above that has a limit, and CI runs them on every landing. The CI run
-of commit CI5_COMMIT ended in SIGNOFF PASS for both, in CI5_WALL on 8 cores. It included the five planted faults,
+of commit 3344ff1 ended in SIGNOFF PASS for both, in 1206 s on 8 cores. It included the five planted faults,
 each caught:
 
 | Fault | Caught by |
 |---|---|
-| a unit of segment 1 drawn 10 % short (layout and schematic) | inl_high_typical, SHORT_UNIT |
-| the Miller capacitor at a tenth of its value | phase_margin, MILLER |
-| the pull-down of the bias mirror's gate wired to the wrong net | off_current, IBIAS |
+| a unit of segment 1 drawn 10 % short (layout and schematic) | inl_high_typical, 3.23 LSB |
+| the Miller capacitor at a tenth of its value | phase_margin_typical, -22.5 deg at tt |
+| the pull-down of the bias mirror's gate wired to the wrong net | off_current, 21.6 uA |
 | a unit strapped to the neighbouring segment in the layout | LVS of the array |
-| the decoder turning segment 8 on one code early | logic_bench, EARLY mismatches |
+| the decoder turning segment 8 on one code early | logic_bench, 50318 mismatches |
 
 The plots were drawn from `make plots` at commit PLOTS_COMMIT. The crossed corners, run once outside CI on release
 1.0's op-amp, are in the README.
