@@ -113,10 +113,10 @@ SELECT_EDGE = 10e-9    # into the model bench's buffer steps and wake-up, and of
 SETTLED_EDGE = 50e-9
 
 
-WALK_HOLD = 1.2e-6         # a 63-code step settles to 0.002 LSB at tt
+WALK_HOLD = 1.2e-6         # a 63-code step settled to 0.002 LSB at tt with 10 ns edges
 STEP_HOLD = 3e-6
 LARGE_STEP = 128           # codes of high-range step above which a walk code is held for STEP_HOLD
-STATIC_HOLD = 2e-6         # a 63-code step settles to 0.0001 LSB at slow_cold
+STATIC_HOLD = 2e-6         # a 63-code step settled to 0.0001 LSB at slow_cold with 10 ns edges
 
 
 @dataclasses.dataclass(frozen=True)
