@@ -56,7 +56,8 @@ print p_mw
 
 * OFF
 * The controller puts every select at 0 when off, which the walk's first state holds for this whole run. The off
-* state starts from its own operating point, because nanoamps of gate charging would linger after a step from on.
+* state starts from its own operating point, because a step from on could leave nanoamps of gate charging in its
+* window (not measured), against an off current of about 1 nA at tt.
 * The bias source still drives its 10 uA, to vss.
 alter von dc = 0
 tran 100n 3u

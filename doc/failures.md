@@ -161,7 +161,8 @@ names another corner.
   operating point with gmin stepping. The six on states now run as one transient from a generated stimulus, each
   averaged from 1 us after its edge, and read the same six powers to five digits at tt and fast_hot (0.39948 and
   0.45089 mW at the worst code) in half the CPU time. The off state keeps its own operating point, because a step
-  from on would leave nanoamps of gate charging in its window.
+  from on could leave nanoamps of gate charging in its window, against an off current of about 1 nA at tt. We did
+  not run the off state after a step to see.
 - **A 100 ns largest step rang on the function walk's levels.** It read range_glitch at 0.040 LSB in place of
   0.0066 LSB and the wake-up overshoot at 0.012 LSB in place of 0.0003 LSB (tt), which is trapezoidal ringing and
   not the circuit, so the walk keeps 50 ns. At 50 ns every figure matched the 20 ns run within 4 ns of wake-up and
