@@ -25,9 +25,9 @@ $(COSIM)/dac_ctrl_cosim.so: $(RTL)
 	rm -rf $(COSIM)
 	mkdir -p $(COSIM)
 	cd $(COSIM) && ngspice vlnggen -- --top-module dac_ctrl_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
-	test "$$(sed -n 's/^VL_DATA([0-9]*,//p' $(COSIM)/_obj_dir/inputs.h)" = "din,13,0)"
+	test "$$(sed -n 's/^VL_DATA([0-9]*,//p' $(COSIM)/_obj_dir/inputs.h)" = "din,14,0)"
 	test "$$(sed -n 's/^VL_DATA([0-9]*,//p' $(COSIM)/_obj_dir/outputs.h | tr '\n' ' ')" \
-	  = "dout_high,21,0) dout_low,20,0) "
+	  = "dout_high,22,0) dout_low,20,0) "
 	mv $(COSIM)/.so $@
 
 # ARRAY LAYOUT

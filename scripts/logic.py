@@ -64,7 +64,8 @@ def reset_unknowns(output):
     """Unknown output bits of the reset test, which must also have found every line at 0 where it must be off."""
     set_lines = read_count(output, "set_lines")
     if set_lines:
-        raise LogicError(f"{set_lines} output bits read 1 in the reset test where reset or en = 0 requires 0")
+        raise LogicError(f"{set_lines} output bits read 1 in the reset test where reset or the registered en and hiz "
+                         "require 0")
     return read_count(output, "unknowns")
 
 
