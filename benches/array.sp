@@ -27,7 +27,7 @@ xdut
 * and the operating point takes about a third of the iterations.
 rwire_sum sum sum_in 20
 cwire_sum sum_in 0 45f
-xbuffer sum_in out ibias 0 vdd 0 buffer
+xbuffer sum_in out ibias 0 0 vdd 0 buffer
 rload out 0 10k
 cload out 0 20p
 

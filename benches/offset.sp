@@ -10,7 +10,7 @@ rsum level inp 5k
 ibias 0 ibias {ibias}
 
 * BUFFER AND LOAD
-xbuf inp out ibias vdd vdd 0 buffer
+xbuf inp out ibias vdd 0 vdd 0 buffer
 rload out 0 10k
 cload out 0 20p
 

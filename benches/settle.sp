@@ -14,12 +14,13 @@ rneg refn_source vrefn 1
 ibias 0 ibias {ibias}
 
 * CONTROLLER
-xlogic clk rst_n en low_range code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+vhiz hiz 0 0
+xlogic clk rst_n en low_range hiz code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + seg_a1 seg_a2 seg_a3 seg_a4 seg_a5 seg_a6 seg_a7 seg_a8 seg_a9 seg_a10 seg_a11 seg_a12 seg_a13 seg_a14 seg_a15
 + seg_b1 seg_b2 seg_b3 seg_b4 seg_b5 seg_b6 seg_b7 seg_b8 seg_b9 seg_b10 seg_b11 seg_b12 seg_b13 seg_b14 seg_b15
 + bit_a0 bit_a1 bit_a2 bit_a3 bit_a4 bit_a5
 + bit_b0 bit_b1 bit_b2 bit_b3 bit_b4 bit_b5
-+ on vdd 0 dac_ctrl_drive
++ on out_hiz vdd 0 dac_ctrl_drive
 
 * DAC AND LOAD
 xdut
@@ -27,7 +28,7 @@ xdut
 + seg_b1 seg_b2 seg_b3 seg_b4 seg_b5 seg_b6 seg_b7 seg_b8 seg_b9 seg_b10 seg_b11 seg_b12 seg_b13 seg_b14 seg_b15
 + bit_a0 bit_a1 bit_a2 bit_a3 bit_a4 bit_a5
 + bit_b0 bit_b1 bit_b2 bit_b3 bit_b4 bit_b5
-+ vrefp vrefn ibias on out vdd 0 firth_ladder
++ vrefp vrefn ibias on out_hiz out vdd 0 firth_ladder
 rload out 0 10k
 cload out 0 20p
 

@@ -17,25 +17,27 @@ vdd vdd 0 {vdd}
 rsum level sum {rsum}
 rwire sum inp {rwire}
 cwire inp vss {cwire}
-xamp inp inn out ibias vdd vdd vss opamp
+xamp inp inn out ibias vdd vss vdd vss opamp
 vinj fb out dc 0 ac 0
 iinj vss out dc 0 ac 0
-xrf1 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrf2 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrf3 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrf4 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrf5 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrf6 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrf7 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrf8 fb inn vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrg1 inn vss vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrg2 inn vss vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrg3 inn vss vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrg4 inn vss vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrg5 inn vss vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrg6 inn vss vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrg7 inn vss vss sky130_fd_pr__res_high_po w=0.69 l=340
-xrg8 inn vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrf1 fb tap vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrf2 fb tap vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrf3 fb tap vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrf4 fb tap vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrf5 fb tap vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrf6 fb tap vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrf7 fb tap vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrf8 fb tap vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrg1 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrg2 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrg3 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrg4 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrg5 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrg6 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrg7 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xrg8 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
+xsw_rf tap vdd inn vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xsw_rg inn vdd base vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 rload out vss 10k
 cload out vss 20p
 .ends probed_buffer
@@ -68,9 +70,9 @@ rwire_1v3 sum_1v3 in_1v3 {rwire}
 cwire_0v3 in_0v3 0 {cwire}
 cwire_0v8 in_0v8 0 {cwire}
 cwire_1v3 in_1v3 0 {cwire}
-xbuf_0v3 in_0v3 vout_0v3 ibias_step_0v3 vdd vdd 0 buffer
-xbuf_0v8 in_0v8 vout_0v8 ibias_step_0v8 vdd vdd 0 buffer
-xbuf_1v3 in_1v3 vout_1v3 ibias_step_1v3 vdd vdd 0 buffer
+xbuf_0v3 in_0v3 vout_0v3 ibias_step_0v3 vdd 0 vdd 0 buffer
+xbuf_0v8 in_0v8 vout_0v8 ibias_step_0v8 vdd 0 vdd 0 buffer
+xbuf_1v3 in_1v3 vout_1v3 ibias_step_1v3 vdd 0 vdd 0 buffer
 rload_0v3 vout_0v3 0 10k
 rload_0v8 vout_0v8 0 10k
 rload_1v3 vout_1v3 0 10k

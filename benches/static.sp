@@ -12,6 +12,7 @@ vneg refn_source 0 {vrefn}
 rneg refn_source vrefn 1
 ibias 0 ibias {ibias}
 von on 0 {vdd}
+vhiz hiz 0 0
 
 * DAC AND LOAD
 xdut
@@ -19,7 +20,7 @@ xdut
 + seg_b1 seg_b2 seg_b3 seg_b4 seg_b5 seg_b6 seg_b7 seg_b8 seg_b9 seg_b10 seg_b11 seg_b12 seg_b13 seg_b14 seg_b15
 + bit_a0 bit_a1 bit_a2 bit_a3 bit_a4 bit_a5
 + bit_b0 bit_b1 bit_b2 bit_b3 bit_b4 bit_b5
-+ vrefp vrefn ibias on out vdd 0 firth_ladder
++ vrefp vrefn ibias on hiz out vdd 0 firth_ladder
 rload out 0 10k
 cload out 0 20p
 

@@ -1,4 +1,4 @@
-.subckt opamp inp inn out ibias on vdd vss
+.subckt opamp inp inn out ibias on hiz vdd vss
 
 * BIAS
 * NMOS unit w=4.5 l=1.5 carries 5 uA, PMOS unit w=24 l=1 carries 5 uA.
@@ -55,7 +55,7 @@ xno out ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 m=20 mult=20 ad=1.305 
 
 * MILLER COMPENSATION
 xrz first zero vss sky130_fd_pr__res_high_po w=0.69 l=10 ; about 5 kOhm, left-half-plane zero below the second pole
-xcc out zero sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=4 mult=4 ; 6.1 pF, four plates within the 30 um limit
+xcc out plate sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=4 mult=4 ; 6.1 pF, four plates within the 30 um limit
 
 * POWER-DOWN
 * off is the complement of on. The pull-ups hang from off rather than from vdd,
@@ -67,6 +67,21 @@ xsw_pbias pbias on off vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29
 xsw_pcas pcas on off vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xsw_pbias
 xsw_ptail ptail on off vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xsw_pbias
 xsw_first first on off vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; LVT at minimum length, conducts at a lower supply than xpo
-xsw_out out off vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sinks the Miller current of a supply ramp with under 4 mV on out
+
+* MILLER BRANCH WHILE OFF
+* The branch is opened while off, because held it tied first to the pin, and a fast supply ramp then left xpo on
+* until xsw_first had charged it. The NMOS half conducts at slow_cold, where first sits near 0.7 V, and the PMOS half
+* at the other corners, near 1.4 V. An LVT PMOS half leaked the ramp into the pin at fs_hot.
+xsw_ccn zero on plate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gate at on, so it stays open through the ramp
+xsw_ccp zero off plate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; standard VT leaks nothing while off lags vdd
+xpu_cc plate on off vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; charges Cc as in the held state, once xsw_out holds the pin
+
+* PIN WHILE OFF
+* hold is off unless hiz asks for a high-impedance pin.
+xholdp1 hold_mid hiz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice xinvp's width for the stack
+xholdp2 hold on hold_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as xholdp1
+xholdn1 hold on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, as xinvn
+xholdn2 hold hiz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as xholdn1
+xsw_out out hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 200 Ohm, sinks what reaches out in a supply ramp
 
 .ends opamp
