@@ -18,18 +18,18 @@ module firth_ladder(
     seg_a13, seg_a14, seg_a15, seg_b1, seg_b2, seg_b3, seg_b4, seg_b5, seg_b6, seg_b7, seg_b8, seg_b9,
     seg_b10, seg_b11, seg_b12, seg_b13, seg_b14, seg_b15, bit_a0, bit_a1, bit_a2, bit_a3, bit_a4, bit_a5,
     bit_b0, bit_b1, bit_b2, bit_b3, bit_b4, bit_b5,
-    vrefp, vrefn, on, out, vss);
+    vrefp, vrefn, on, hiz, out, vss);
 
     inout seg_a1, seg_a2, seg_a3, seg_a4, seg_a5, seg_a6, seg_a7, seg_a8, seg_a9, seg_a10, seg_a11, seg_a12,
     seg_a13, seg_a14, seg_a15, seg_b1, seg_b2, seg_b3, seg_b4, seg_b5, seg_b6, seg_b7, seg_b8, seg_b9,
     seg_b10, seg_b11, seg_b12, seg_b13, seg_b14, seg_b15, bit_a0, bit_a1, bit_a2, bit_a3, bit_a4, bit_a5,
     bit_b0, bit_b1, bit_b2, bit_b3, bit_b4, bit_b5;
-    inout vrefp, vrefn, on, out, vss;
+    inout vrefp, vrefn, on, hiz, out, vss;
     electrical seg_a1, seg_a2, seg_a3, seg_a4, seg_a5, seg_a6, seg_a7, seg_a8, seg_a9, seg_a10, seg_a11, seg_a12,
     seg_a13, seg_a14, seg_a15, seg_b1, seg_b2, seg_b3, seg_b4, seg_b5, seg_b6, seg_b7, seg_b8, seg_b9,
     seg_b10, seg_b11, seg_b12, seg_b13, seg_b14, seg_b15, bit_a0, bit_a1, bit_a2, bit_a3, bit_a4, bit_a5,
     bit_b0, bit_b1, bit_b2, bit_b3, bit_b4, bit_b5;
-    electrical vrefp, vrefn, on, out, vss;
+    electrical vrefp, vrefn, on, hiz, out, vss;
     electrical vp, vn, sum, lad0, lad1, lad2, lad3, lad4, held, ramp;
 
     // ARRAY
@@ -85,7 +85,7 @@ module firth_ladder(
     // The source resistance of the references belongs to the deck around the model.
     parameter real r_refp = 1e-3 from (0:inf);
     parameter real r_refn = 1e-3 from (0:inf);
-    parameter real vth = 0.9;                       // threshold of the selects and of on
+    parameter real vth = 0.9;                       // threshold of the selects, on and hiz
 
     // BUFFER
     parameter real offset = 0.0;
@@ -96,10 +96,15 @@ module firth_ladder(
     parameter real slew_rate = 2e6 from (0:inf);    // V/s
     // Not fitted. The gain and offset are fitted with the bench's load of 10 kOhm and 20 pF, so they hold for it.
     parameter real r_out = 1e-3 from (0:inf);       // closed loop, so near zero
-    parameter real r_off = 40e3 from (0:inf);       // feedback divider to vss while off
     parameter real t_wake = 0.0 from [0:inf);       // on's rise to the start of the slew
 
-    real target, ramp_tau, threshold, enabled, awake;
+    // OFF STATES
+    // r_hold is fitted, and stands for the output switch in parallel with the feedback divider. r_hiz is not
+    // fitted. It stands for the pin's leakage as one resistance to vss, at the bound of 1 uA at 1.8 V.
+    parameter real r_hold = 200.0 from (0:inf);
+    parameter real r_hiz = 1.8e6 from (0:inf);
+
+    real target, ramp_tau, threshold, enabled, awake, floating, g_asleep;
 
     analog begin
         // REFERENCES
@@ -169,14 +174,19 @@ module firth_ladder(
         I(ramp, vss) <+ -1e-12 * (enabled * (1.0 - V(ramp, vss)) / ramp_tau - (1.0 - enabled) * V(ramp, vss) / 10e-9);
         awake = enabled * (0.5 + 0.5 * tanh(1e3 * (V(ramp, vss) - threshold)));
 
+        // OFF STATES
+        // hiz acts only while asleep, because the controller clears it whenever on is high.
+        floating = `ON(V(hiz, vss));
+        g_asleep = (1.0 - floating) / r_hold + floating / r_hiz;
+
         // BUFFER
         // Awake, the held node follows the static target at 1/tau for small steps and at most slew_rate for large
-        // ones, and drives the output. Asleep, it follows the output, which r_off holds towards vss, so that the
+        // ones, and drives the output. Asleep, it follows the output, which g_asleep ties to vss, so that the
         // wake-up slews from there. Its currents are scaled by 1 pF to keep them near the array's.
         target = offset + gain * V(sum, vss) + cubic * pow(V(sum, vss) - vmid, 3);
         I(held, vss) <+ 1e-12 * ddt(V(held, vss));
         I(held, vss) <+ -1e-12 * awake * slew_rate * tanh((target - V(held, vss)) / (slew_rate * tau));
         I(held, vss) <+ -1e-12 * (1.0 - awake) * (V(out, vss) - V(held, vss)) / 10e-9;
-        I(out, vss) <+ awake * (V(out, vss) - V(held, vss)) / r_out + (1.0 - awake) * V(out, vss) / r_off;
+        I(out, vss) <+ awake * (V(out, vss) - V(held, vss)) / r_out + (1.0 - awake) * g_asleep * V(out, vss);
     end
 endmodule

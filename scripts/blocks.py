@@ -171,3 +171,18 @@ def fit_wake(settle, swing, tolerance, tau, slew):
     if not settle >= 0 or not tolerance > 0:
         raise MeasureError(f"a wake-up of {settle:g} s, or a tolerance of {tolerance:g} V")
     return max(0.0, settle - model_step_time(swing, tolerance, tau, slew))
+
+
+# OFF STATE
+
+def fit_hold(base, probed, current, load):
+    """Resistance that holds the pin to vss while off, from the pin's level before (base) and during (probed) a
+    known current into it, which the bench's load resistance shares."""
+    if not np.all(np.isfinite([base, probed, current, load])) or not (current > 0 and load > 0):
+        raise MeasureError(f"a hold probe of {current:g} A into {load:g} Ohm, or a level that is not a number")
+    rise = probed - base
+    # A pin held more weakly than the load gives a poorly conditioned resistance, and is not held
+    if not 0 < rise < 0.5 * current * load:
+        raise MeasureError(f"the pin moved {rise * 1e3:.4g} mV under {current * 1e6:.4g} uA, which a pin held "
+                           f"below the load's {load:g} Ohm does not")
+    return float(rise * load / (current * load - rise))

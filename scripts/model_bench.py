@@ -25,6 +25,14 @@ SINE_BAND = 100e3          # up to half the update rate
 WAKE_TOLERANCE = 0.5       # LSB, as in the wake-up row
 WAKE_SWING = 0.5           # V, the least that a wake-up into full scale moves
 
+LOAD_OHMS = 10e3
+
+# The held resistance is read from a current into the pin over the middle of the off hold. The pin is back at its
+# off level a microsecond before the wake-up, so the wake-up starts from where it did without the probe.
+PROBE_CURRENT = 100e-6     # about 20 mV across the output switch
+PROBE_START = 1e-6         # from the start of the off hold
+PROBE_STOP = 2e-6
+
 PORTS = ([f"seg_a{k}" for k in range(1, 16)] + [f"seg_b{k}" for k in range(1, 16)]
          + [f"bit_a{j}" for j in range(6)] + [f"bit_b{j}" for j in range(6)])
 
@@ -100,6 +108,18 @@ def transient_commands(holds):
     return commands + [start]
 
 
+def probe_lines(holds):
+    """Current source of the hold probe into the pin, for a run with an off hold."""
+    starts = [start for hold, (start, _) in zip(holds, stimulus.hold_times(holds)) if hold.tag == "off"]
+    if not starts:
+        return []
+    edge = stimulus.SELECT_EDGE
+    begin, end = starts[0] + PROBE_START, starts[0] + PROBE_STOP
+    points = [(0.0, 0.0), (begin, 0.0), (begin + edge, PROBE_CURRENT), (end, PROBE_CURRENT), (end + edge, 0.0)]
+    words = " ".join(f"{time * 1e9:.3f}n {current:g}" for time, current in points)
+    return [f"iprobe 0 out pwl({words})"]
+
+
 def core_deck(corner, holds, signals=CORE_SIGNALS, output="core.txt",
               title="firth-ladder model bench, block runs and static walk on the transistor core"):
     lines = [
@@ -113,9 +133,11 @@ def core_deck(corner, holds, signals=CORE_SIGNALS, output="core.txt",
         "vsup vdd 0 {vdd}",
         *REFERENCES,
         "ibias 0 ibias {ibias}",
-        "xdut " + " ".join(PORTS) + " vrefp vrefn ibias on out vdd 0 firth_ladder",
-        "rload out 0 10k",
+        "vhiz hiz 0 0",
+        "xdut " + " ".join(PORTS) + " vrefp vrefn ibias on hiz out vdd 0 firth_ladder",
+        f"rload out 0 {LOAD_OHMS:g}",
         "cload out 0 20p",
+        *probe_lines(holds),
         ".save " + " ".join(signals),
         # The operating point needs gmin stepping, so the plain Newton attempt is skipped
         ".options xmu=0.3 klu noopiter",
@@ -141,8 +163,9 @@ def held_rows(time, volts, holds, tag):
 
 def buffer_steps(time, volts, holds, lsb):
     """The output's small step (pole), full-scale steps (slew), level with on low (off) and wake-up (wake): the
-    pole's tau and swing, the mean slope and swing of the slew steps after the first, the off level, and the time
-    from on's rise to within WAKE_TOLERANCE of the level at the end of the wake-up hold, with that level."""
+    pole's tau and swing, the mean slope and swing of the slew steps after the first, the off level, the levels
+    just before and at the end of the hold probe, and the time from on's rise to within WAKE_TOLERANCE of the level
+    at the end of the wake-up hold, with that level."""
     spans = {}
     for hold, (start, stop) in zip(holds, stimulus.hold_times(holds)):
         spans.setdefault(hold.tag, []).append((start, stop - MARGIN))
@@ -161,6 +184,8 @@ def buffer_steps(time, volts, holds, lsb):
         "slope": float(np.mean([measure.slew_rate(time, volts, start, stop) for start, stop in slews])),
         "slew_swing": float(np.mean([abs(level(stop) - level(start)) for start, stop in slews])),
         "off_level": level(off_stop),
+        "probe_base": level(off_start + PROBE_START - MARGIN),
+        "probe_level": level(off_start + PROBE_STOP - MARGIN),
         "wake": measure.settle_time(time, volts, wake_start, WAKE_TOLERANCE * lsb, WAKE_SWING, end=wake_stop),
         "wake_level": level(wake_stop),
     }
@@ -195,12 +220,13 @@ def fit_core(time, signals, holds, lsb):
 
     steps = buffer_steps(time, wave["v(out)"], holds, lsb)
     parameters.update(blocks.fit_dynamics(steps["pole_tau"], steps["pole_swing"], steps["slope"], steps["slew_swing"]))
-    # The model sleeps at 0 V, because r_off and the load both go to vss
+    # The model sleeps at 0 V, because r_hold and the load both go to vss
     parameters["t_wake"] = blocks.fit_wake(steps["wake"], steps["wake_level"], WAKE_TOLERANCE * lsb,
                                            parameters["tau"], parameters["slew_rate"])
+    parameters["r_hold"] = blocks.fit_hold(steps["probe_base"], steps["probe_level"], PROBE_CURRENT, LOAD_OHMS)
     figures = {"buffer_residual_lsb": residual, "buffer_tau_ns": steps["pole_tau"] * 1e9,
                "buffer_slew_v_per_us": steps["slope"] * 1e-6, "off_level_mv": steps["off_level"] * 1e3,
-               "wake_us": steps["wake"] * 1e6}
+               "wake_us": steps["wake"] * 1e6, "hold_ohm": parameters["r_hold"]}
     return parameters, walk, figures
 
 
@@ -214,7 +240,7 @@ def model_card(parameters, vdd):
 
 
 def _model_instance():
-    return "ndut " + " ".join(PORTS) + " vrefp vrefn on out 0 dac"
+    return "ndut " + " ".join(PORTS) + " vrefp vrefn on hiz out 0 dac"
 
 
 def static_model_deck():
@@ -226,6 +252,7 @@ def static_model_deck():
         "vsup vdd 0 {vdd}",
         *REFERENCES,
         "von on 0 {vdd}",
+        "vhiz hiz 0 0",
         "vcode code 0 0",
         f"blow low 0 v=(v(code) > {measure.CODES - 0.5} ? 1 : 0)",
         f"bwithin within 0 v=v(code) - {measure.CODES}*v(low)",
@@ -241,7 +268,7 @@ def static_model_deck():
         lines.append(f"brest{bit} rest{bit} 0 v=v(rest{bit + 1}) - {2**bit}*v(bit_a{bit})/{{vdd}}")
     lines += [
         _model_instance(),
-        "rload out 0 10k",
+        f"rload out 0 {LOAD_OHMS:g}",
         ".control",
         "pre_osdi firth_ladder.osdi",
         f"dc vcode 0 {2 * measure.CODES - 1} 1",
@@ -268,8 +295,9 @@ def sine_model_deck(low):
         "vsup vdd 0 {vdd}",
         *REFERENCES,
         "von on 0 {vdd}",
+        "vhiz hiz 0 0",
         _model_instance(),
-        "rload out 0 10k",
+        f"rload out 0 {LOAD_OHMS:g}",
         "cload out 0 20p",
         # A 100 ns largest step gives the SFDR of a 50 ns one to five digits in under half the time
         ".tran 50n {sine_end} 0 100n",
@@ -297,9 +325,11 @@ def step_model_deck(holds):
         stimulus.on_include_text(holds),
         "vsup vdd 0 {vdd}",
         *REFERENCES,
+        "vhiz hiz 0 0",
         _model_instance(),
-        "rload out 0 10k",
+        f"rload out 0 {LOAD_OHMS:g}",
         "cload out 0 20p",
+        *probe_lines(holds),
         ".tran 2n {steps_end} 0 2n",
         ".control",
         "pre_osdi firth_ladder.osdi",
@@ -465,9 +495,12 @@ def run(corner):
 
     figures.update(core_figures)
     figures.update({"model_tau_ns": steps["pole_tau"] * 1e9, "model_slew_v_per_us": steps["slope"] * 1e-6,
-                    "model_wake_us": steps["wake"] * 1e6})
+                    "model_wake_us": steps["wake"] * 1e6, "model_off_level_mv": steps["off_level"] * 1e3,
+                    "model_hold_ohm": blocks.fit_hold(steps["probe_base"], steps["probe_level"], PROBE_CURRENT,
+                                                      LOAD_OHMS)})
     figures["tau_error_pct"] = (figures["model_tau_ns"] / figures["buffer_tau_ns"] - 1) * 100
     figures["slew_error_pct"] = (figures["model_slew_v_per_us"] / figures["buffer_slew_v_per_us"] - 1) * 100
+    figures["hold_error_pct"] = (figures["model_hold_ohm"] / figures["hold_ohm"] - 1) * 100
     figures.update({
         "buffer_gain": parameters["gain"], "buffer_offset_mv": parameters["offset"] * 1e3,
         "card_tau_ns": parameters["tau"] * 1e9, "card_slew_v_per_us": parameters["slew_rate"] * 1e-6,

@@ -491,11 +491,24 @@ def test_step_that_does_not_move_fails():
 
 BUFFER = {"offset": 1.2e-3, "gain": 1.9985, "cubic": -0.004}
 DYNAMICS = {"tau": 105e-9, "slew_rate": 2.8e6}
+HOLD_OHMS = 205.0
 
 
-def synthetic_core(values, wake_delay, off_level=0.002):
+def probe_rise(hold_ohms, current=model_bench.PROBE_CURRENT):
+    """Rise of the pin under the probe, held through hold_ohms beside the bench's load."""
+    return current * hold_ohms * model_bench.LOAD_OHMS / (hold_ohms + model_bench.LOAD_OHMS)
+
+
+def probe_shape(local):
+    """The probe's current over the off hold, as a fraction of its full value."""
+    start, stop, edge = model_bench.PROBE_START, model_bench.PROBE_STOP, stimulus.SELECT_EDGE
+    return np.interp(local, [start, start + edge, stop, stop + edge], [0.0, 1.0, 1.0, 0.0])
+
+
+def synthetic_core(values, wake_delay, off_level=0.002, hold_ohms=HOLD_OHMS):
     """Every signal of the core run, from the conductance network and a buffer that obeys the model's own
-    equations, sampled every 1 ns for the first 1.5 us of each hold and every 50 ns after."""
+    equations, sampled every 1 ns for the first 1.5 us of each hold and every 50 ns after. The pin follows the
+    hold probe through hold_ohms, or not at all where it is None."""
     holds = stimulus.core_holds()
     pieces, previous = [], None
     for hold, (start, stop) in zip(holds, stimulus.hold_times(holds)):
@@ -509,6 +522,8 @@ def synthetic_core(values, wake_delay, off_level=0.002):
             delay = wake_delay if hold.tag == "wake" else 0.0
             out = np.where(local < delay, begin,
                            closed_form_step(local, begin, target, DYNAMICS["tau"], DYNAMICS["slew_rate"], delay))
+        elif hold.tag == "off" and hold_ohms is not None:
+            out = off_level + probe_rise(hold_ohms) * probe_shape(local)
         else:
             out = off_level + 0 * local
         previous = out[-1]
@@ -551,6 +566,28 @@ def test_core_fit_returns_the_dynamics_and_the_wake_up(core_fit):
     assert figures["buffer_slew_v_per_us"] < 0.95 * DYNAMICS["slew_rate"] * 1e-6
 
 
+def test_core_fit_returns_the_held_resistance(core_fit):
+    """205 Ohm beside the 10 kOhm load reads 20.1 mV above the 2 mV off level under 100 uA, and the load is
+    taken out again."""
+    _, (parameters, _, figures) = core_fit
+    assert probe_rise(HOLD_OHMS) == pytest.approx(20.09e-3, abs=0.01e-3)
+    assert parameters["r_hold"] == pytest.approx(HOLD_OHMS, rel=1e-6)
+    assert figures["hold_ohm"] == parameters["r_hold"]
+
+
+def test_core_fit_names_only_parameters_of_the_model(core_fit):
+    _, (parameters, _, _) = core_fit
+    text = model_bench.MODEL_SOURCE.read_text()
+    declared = set(re.findall(r"parameter real (\w+)", text)) | set(re.findall(r"`CONDUCTANCE\((\w+),", text))
+    assert "r_hold" in parameters and set(parameters) <= declared
+
+
+def test_core_fit_refuses_an_off_hold_without_its_probe():
+    time, signals, holds = synthetic_core(known_array(), wake_delay=1.5e-6, hold_ohms=None)
+    with pytest.raises(measure.MeasureError, match="pin moved 0 mV"):
+        model_bench.fit_core(time, signals, holds, LSB)
+
+
 def test_core_fit_returns_the_walk_in_both_ranges(core_fit):
     values, (_, walk, _) = core_fit
     assert [(int(code), int(low)) for code, low, _ in walk] == stimulus.core_walk()
@@ -571,6 +608,71 @@ def test_core_fit_refuses_a_core_run_that_stops_short():
     keep = time < stimulus.hold_times(holds)[-3][0]
     with pytest.raises(measure.MeasureError):
         model_bench.fit_core(time[keep], signals[:, keep], holds, LSB)
+
+
+# HELD RESISTANCE
+
+@pytest.mark.parametrize("ohms", [200.0, 400.0])
+def test_hold_fit_returns_the_known_resistance(ohms):
+    base = 1.5e-3
+    fitted = blocks.fit_hold(base, base + probe_rise(ohms), 100e-6, 10e3)
+    assert fitted == pytest.approx(ohms, rel=1e-9)
+    # Taking the pin's rise over the probe current alone would read the load in parallel, 2 % low at 200 Ohm
+    assert probe_rise(ohms) / 100e-6 < 0.985 * ohms
+
+
+def test_hold_fit_refuses_a_pin_that_falls_or_does_not_move():
+    rise = probe_rise(200.0)
+    with pytest.raises(measure.MeasureError, match="pin moved"):
+        blocks.fit_hold(1.5e-3 + rise, 1.5e-3, 100e-6, 10e3)
+    with pytest.raises(measure.MeasureError, match="pin moved"):
+        blocks.fit_hold(1.5e-3, 1.5e-3, 100e-6, 10e3)
+    with pytest.raises(measure.MeasureError):
+        blocks.fit_hold(0.0, rise, -100e-6, 10e3)
+
+
+def test_hold_fit_refuses_a_floating_pin():
+    """A pin held by the load alone rises by the probe current times 10 kOhm."""
+    with pytest.raises(measure.MeasureError, match="pin moved 1000 mV"):
+        blocks.fit_hold(0.0, 1.0, 100e-6, 10e3)
+
+
+@pytest.mark.parametrize("index", [0, 1, 2, 3])
+def test_hold_fit_refuses_a_value_that_is_not_a_number(index):
+    arguments = [1.5e-3, 1.5e-3 + probe_rise(200.0), 100e-6, 10e3]
+    arguments[index] = float("nan")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        blocks.fit_hold(*arguments)
+
+
+def probe_points(text):
+    """(time, current) pairs of the hold probe in a deck, and its two nodes."""
+    line = [line for line in text.splitlines() if line.startswith("iprobe ")]
+    assert len(line) == 1
+    words = line[0].split("pwl(")[1].rstrip(")").split()
+    points = [(float(time.rstrip("n")) * 1e-9, float(value)) for time, value in zip(words[::2], words[1::2])]
+    return points, line[0].split()[1:3]
+
+
+def test_core_deck_probes_the_pin_in_the_middle_of_the_off_hold():
+    holds = stimulus.core_holds()
+    off_start, off_stop = [span for hold, span in zip(holds, stimulus.hold_times(holds)) if hold.tag == "off"][0]
+    text = model_bench.core_deck({"header": "header.spice", "netlist": "cells.spice"}, holds)
+    points, nodes = probe_points(text)
+    # Into out, from ground
+    assert nodes == ["0", "out"]
+    times, currents = zip(*points)
+    assert max(currents) == pytest.approx(100e-6) and min(currents) == 0.0 and currents[-1] == 0.0
+    on = [time for time, current in points if current > 0]
+    assert on[0] == pytest.approx(off_start + 1e-6 + stimulus.SELECT_EDGE, abs=1e-12)
+    assert on[-1] == pytest.approx(off_start + 2e-6, abs=1e-12)
+    assert off_stop - max(times) > 0.9e-6
+    assert " on hiz out vdd 0 firth_ladder" in text and "\nvhiz hiz 0 0\n" in text
+
+
+def test_sweep_deck_has_no_probe():
+    text = model_bench.core_deck({"header": "header.spice", "netlist": "cells.spice"}, sweep_bench.sweep_holds())
+    assert "iprobe" not in text and "\nvhiz hiz 0 0\n" in text
 
 
 # CORE STIMULUS
@@ -758,8 +860,9 @@ def test_model_levels_follow_offset_gain_and_cubic(tmp_path, compiled):
 
 @pytest.fixture(scope="module")
 def model_steps(tmp_path_factory, compiled):
-    """The compiled model through the core run's steps, with the card fitted to 108 ns and 2.5 V/us."""
-    parameters = nominal_card(**blocks.fit_dynamics(108e-9, 32 * LSB, 2.5e6, 1023 * LSB), t_wake=2e-6)
+    """The compiled model through the core run's steps, with the card fitted to 108 ns and 2.5 V/us, and held
+    through 230 Ohm while off."""
+    parameters = nominal_card(**blocks.fit_dynamics(108e-9, 32 * LSB, 2.5e6, 1023 * LSB), t_wake=2e-6, r_hold=230.0)
     holds = model_bench.step_holds()
     time, (volts,) = run_model(tmp_path_factory.mktemp("steps"), compiled, parameters, "model_steps.sp",
                                model_bench.step_model_deck(holds), "model_steps.txt")
@@ -779,18 +882,48 @@ def test_model_wakes_after_its_delay(model_steps):
     assert abs(steps["off_level"]) < 1e-6
 
 
-def test_model_off_holds_the_output_through_its_divider(tmp_path, compiled):
-    """Off, the output sits halfway between vss and 1 V through 40 kOhm; on, the buffer drives it."""
-    text = model_bench.static_model_deck().replace("von on 0 {vdd}", "von on 0 {onlevel}").replace(
-        "rload out 0 10k", "rload out pull 40k\nvpull pull 0 1")
-    text = text.replace(".include model_card.inc", ".include model_card.inc\n.param onlevel=0")
-    _, (off,) = run_model(tmp_path, compiled, nominal_card(), "off.sp", text, "model_dc.txt")
-    assert np.max(np.abs(off - 0.5)) < 1e-6
+def test_model_holds_the_probed_pin_through_its_card(model_steps):
+    _, steps = model_steps
+    assert abs(steps["probe_base"]) < 1e-6
+    assert steps["probe_level"] == pytest.approx(probe_rise(230.0), rel=1e-4)
+    fitted = blocks.fit_hold(steps["probe_base"], steps["probe_level"], model_bench.PROBE_CURRENT,
+                             model_bench.LOAD_OHMS)
+    assert fitted == pytest.approx(230.0, rel=1e-3)
+
+
+def off_state_deck(on):
+    """The model with every select at 0, its pin pulled through 20 kOhm to 1 V, and hiz at 0 and then at vdd."""
+    lines = [
+        "firth-ladder model, both off states",
+        ".include model_card.inc",
+        *model_bench.REFERENCES,
+        *[f"v{port} {port} 0 0" for port in model_bench.PORTS],
+        f"von on 0 {on}",
+        "vhiz hiz 0 0",
+        model_bench._model_instance(),
+        "rpull out pull 20k",
+        "vpull pull 0 1",
+        ".control",
+        "pre_osdi firth_ladder.osdi",
+        "dc vhiz 0 1.8 1.8",
+        "wrdata off.txt v(out)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def test_model_off_holds_the_pin_or_lets_it_float(tmp_path, compiled):
+    """Off, hiz low holds the pin through r_hold (12.3 mV of the 1 V pull through 20 kOhm), and hiz high leaves it
+    on r_hiz (0.989 V). On, the buffer drives it at code 0 whatever the pull."""
+    card = nominal_card(r_hold=250.0, r_hiz=1.8e6)
+    hiz, (off,) = run_model(tmp_path, compiled, card, "off.sp", off_state_deck(0), "off.txt")
+    assert list(hiz) == [0.0, 1.8]
+    assert off[0] == pytest.approx(250.0 / 20250.0, abs=1e-6)
+    assert off[1] == pytest.approx(1.8e6 / (1.8e6 + 20e3), abs=1e-6)
     (tmp_path / "on").mkdir()
-    _, (on,) = run_model(tmp_path / "on", compiled, nominal_card(), "on.sp", text.replace("onlevel=0", "onlevel=1.8"),
-                         "model_dc.txt")
-    assert on[measure.CODES - 1] == pytest.approx(network_level(nominal_card(), measure.CODES - 1, stimulus.HIGH),
-                                                  abs=1e-6)
+    _, (on,) = run_model(tmp_path / "on", compiled, card, "on.sp", off_state_deck(1.8), "off.txt")
+    assert on[0] == pytest.approx(network_level(card, 0, stimulus.HIGH), abs=1e-6)
 
 
 # LONG SWEEP
