@@ -1,11 +1,11 @@
-firth-ladder output noise at code 512
+firth-ladder output noise and supply rejection at code 512
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/firth_ladder.spice
 .include selects.inc
 .param vdd=1.8 vrefp=0.65 vrefn=0.15 ibias=10u
 
 * SUPPLY, REFERENCES, BIAS
-vsup vdd 0 {vdd}
+vsup vdd 0 dc {vdd} ac 0
 vpos refp_source 0 dc {vrefp} ac 1
 rpos refp_source vrefp 1
 vneg refn_source 0 {vrefn}
@@ -47,5 +47,18 @@ print vn_1k_nv vn_10k_nv
 set wr_singlescale
 set wr_vecnames
 wrdata noise_spectrum.txt onoise_spectrum
+
+* SUPPLY REJECTION
+* From the supply to the pin, on the same operating point
+alter @vpos[acmag] = 0
+alter @vsup[acmag] = 1
+ac dec 10 100 1meg
+let grid_error = abs(frequency[10] - 1e3) + abs(frequency[30] - 1e5)
+if grid_error > 1e-3
+  echo "error: the rejection grid misses 1 kHz or 100 kHz"
+end
+let psrr_1k_db = -db(v(out)[10])
+let psrr_100k_db = -db(v(out)[30])
+print psrr_1k_db psrr_100k_db
 .endc
 .end

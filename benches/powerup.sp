@@ -1,4 +1,4 @@
-firth-ladder power-up with reset held, then a supply step and supply rejection with the buffer on
+firth-ladder power-up with reset held, then a supply step with the buffer on
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/firth_ladder.spice
 .include selects.inc
@@ -7,7 +7,7 @@ firth-ladder power-up with reset held, then a supply step and supply rejection w
 * SUPPLY, REFERENCES, BIAS
 * Each case below rewrites the supply and bias waveforms. The operating point of a transient takes a source's dc
 * value, so each case sets it to the waveform's start, and the corner's levels are read from sources of their own.
-vsup vdd 0 dc 0 ac 0 pwl(0 0 1u {vdd})
+vsup vdd 0 dc 0 pwl(0 0 1u {vdd})
 vpos refp_source 0 {vrefp}
 rpos refp_source vrefp 1
 vneg refn_source 0 {vrefn}
@@ -92,20 +92,5 @@ meas tran step_low min v(out) from=1u to=6u
 let lsb = 2 * (@vpos[dc] - @vneg[dc]) / 1024
 let supply_step_lsb = max(step_high - level_before, level_before - step_low) / lsb
 print supply_step_lsb
-destroy
-
-* SUPPLY REJECTION
-* At code 512, high range, from the supply to the pin
-let code = 512
-source benches/setcode.ngs
-alter @vsup[acmag] = 1
-ac dec 10 100 1meg
-let grid_error = abs(frequency[10] - 1e3) + abs(frequency[30] - 1e5)
-if grid_error > 1e-3
-  echo "error: the rejection grid misses 1 kHz or 100 kHz"
-end
-let psrr_1k_db = -db(v(out)[10])
-let psrr_100k_db = -db(v(out)[30])
-print psrr_1k_db psrr_100k_db
 .endc
 .end

@@ -25,7 +25,7 @@ def bench_lines(bench, first, last):
 
 
 def rejection_lines():
-    return bench_lines("powerup.sp", "ac dec 10 100 1meg", "print psrr_1k_db psrr_100k_db")
+    return bench_lines("noise.sp", "ac dec 10 100 1meg", "print psrr_1k_db psrr_100k_db")
 
 
 def step_lines():
