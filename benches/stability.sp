@@ -36,8 +36,9 @@ xrg5 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
 xrg6 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
 xrg7 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
 xrg8 base vss vss sky130_fd_pr__res_high_po w=0.69 l=340
-xsw_rf tap vdd inn vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xsw_rg inn vdd base vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xsw_rf tap vdd inn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xsw_rg inn vdd base vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xcf fb tap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 rload out vss 10k
 cload out vss 20p
 .ends probed_buffer
