@@ -390,3 +390,35 @@ verification code.
      - low
      - Unequal values in both orders for the pick, and a sweep with a low-range span ratio of 0.4995.
      - pytest test_model.py.
+   * - R40
+     - Power-up with reset held, 10 kOhm and 20 pF on the pin: a 1 us supply ramp read 17.8 to 35.7 mV above vss,
+       a 10 us ramp with the bias arriving after it 19 to 25 mV, and a 1 us ramp with a late bias 78 to 120 mV,
+       against 10 mV. The Miller capacitor tied first to the held pin, and with no bias xno held nothing.
+     - high
+     - The Miller branch opens while off (LVT NMOS gated by on beside a standard-VT PMOS gated by off), a high-VT
+       pull-up charges its free plate once xsw_out holds the pin, and the feedback divider is cut from inn until the
+       supply is up. doc/failures.md ("Power-up under fast ramps and the pin's off states") gives the attempts.
+     - powerup bench, row powerup_ramps at every corner (worst of the four ramps); powerup_peak on the function
+       bench; a 1 ms ramp recorded in the README.
+   * - R41
+     - Off, the pin was xsw_out at about 200 Ohm to vss, where the datasheet and the model said 40 kOhm, so a pin
+       shared with an ADC or a GPIO sank 0.47 mA at 0.1 V.
+     - medium
+     - The controller's new input hiz, registered with en and cleared by rst_n, selects a high-impedance pin while
+       off. The output switch and the feedback divider then open. The datasheet states the held resistance and the
+       leakage, and the model's off state follows both states, with the held resistance fitted from the core run.
+     - power bench: row off_leakage at every corner and the printed hold_resistance; logic bench and reset test
+       (rows logic_bench, logic_reset); model bench (figure hold_ohm) and pytest test_model.py.
+   * - R42
+     - A supply dip without reset overshoots by 141 to 253 LSB on recovery, and a step from 1.8 to 1.62 V and back
+       moved the pin by 16.8 LSB at tt.
+     - medium
+     - The datasheet requires rst_n low or en = 0 whenever vdd is below 1.62 V. The supply step and the rejection
+       are printed.
+     - powerup bench: printed rows supply_step (code 1023, 1 us edges), psrr_1k and psrr_100k (code 512), every
+       corner.
+   * - R43
+     - The bias lost for 60 us while on, at code 512, dips the pin by 75 to 96 LSB when it returns.
+     - low
+     - The datasheet requires ibias whenever en = 1.
+     - Datasheet only; no bench.

@@ -9,13 +9,15 @@ unit goes to VREFP and the other to VREFN, the split-half switching of Class-G s
 section 2.7.1) carried over to a resistive summing node. The low-range span is then half the high-range span by
 resistor matching alone. A small SystemVerilog controller registers the code and drives the 42 switch selects. An
 enable input, registered with the code and cleared by reset, switches the buffer off with every half on VREFN. Off,
-the DAC draws about 1 nA at tt (under 0.5 uA at every corner), and its output stays near vss while the supply ramps.
+the DAC draws about 1 nA at tt (under 0.5 uA at every corner), and its pin is either held to vss through about
+200 Ohm or, with the hiz input, left high impedance for a shared pin. With reset held the pin stays within 10 mV of
+vss while the supply ramps in 1 us to 1 ms, whether the bias is present from the start or arrives after the ramp.
 
 ```
  code[9:0] ─┐   ┌──────────┐ seg_a/b[15]  ┌──────────────────────┐ sum ┌────────┐
  low_range ─┼──►│ dac_ctrl │─────────────►│ dac_array            │────►│ buffer │──► out
  clk, rst_n ┤   │ (RTL)    │ bit_a/b[6]   │ 44 sw_half, 68 units │     │ gain 2 │   10 k || 20 p
- en ────────┘   └──────────┘──── on ─────────────────────────────────►└────────┘
+ en, hiz ───┘   └──────────┘── on, out_hiz ──────────────────────────►└────────┘
                                  vrefp, vrefn ┘                 ibias 10 uA ┘
 ```
 
@@ -25,8 +27,8 @@ low range. With VREFN = 0.15 V and VREFP = 0.65 V that is 0.3 V to 1.299 V (LSB 
 
 ## RESULTS
 
-Every figure in this section is from the CI run of commit 3344ff1 (`time bash .ci/run` on a fresh clone beside
-../shared, 2026-12-21, 8 cores, 1206 s from start to end, 93.6 CPU-minutes of user time), unless a paragraph
+Every figure in this section is from the CI run of commit fa6397c (`time bash .ci/run` on a fresh clone beside
+../shared, 2026-12-21, 8 cores, 1203 s from start to end, 97.5 CPU-minutes of user time), unless a paragraph
 names another run. Both configurations ended in SIGNOFF PASS. The array is drawn: every whole-circuit bench and the
 model bench simulate the Magic extraction of build/gds/dac_array.gds (capacitance only) with the op-amp's
 schematic, marked "extracted array" below. The stability bench runs the buffer alone, so its figures are schematic.
@@ -40,51 +42,74 @@ and max of each.
 | dnl | at most 0.5 LSB | 0.191 LSB (all: 0.091 to 0.191) | slow_cold, sample 10 | extracted array, mismatch |
 | span_ratio | 0.499 to 0.501 | 0.49965 (all: 0.49965 to 0.50034) | slow_cold, sample 6 | extracted array, mismatch |
 | inl_high | at most 1 LSB | 0.313 LSB (all: 0.107 to 0.313) | slow_cold, sample 2 | model, mismatch |
-| inl_low | at most 1 LSB | 0.345 LSB (all: 0.170 to 0.345) | fast_hot, sample 3 | model, mismatch |
+| inl_low | at most 1 LSB | 0.345 LSB (all: 0.171 to 0.345) | fast_hot, sample 3 | model, mismatch |
 | monotonic | at least 0 LSB | 0.801 LSB (all: 0.801 to 0.917) | fast_hot, sample 3 | model, mismatch |
-| model_match | at most 0.15 LSB | 0.022 LSB (all: 0.002 to 0.022) | slow_cold, sample 1 | model against extracted array, mismatch |
-| settling | at most 2 us | 0.974 us (all: 0.707 to 0.974) | slow_cold | extracted array |
-| phase_margin | at least 55 deg | 76.1 deg (all: 76.1 to 87.2) | fast_hot | schematic |
+| model_match | at most 0.15 LSB | 0.019 LSB (all: 0.002 to 0.019) | fast_hot, sample 1 | model against extracted array, mismatch |
+| settling | at most 2 us | 1.022 us (all: 0.743 to 1.022) | slow_cold | extracted array |
+| phase_margin | at least 55 deg | 78.7 deg (all: 78.7 to 93.0) | fast_hot | schematic |
 | noise | at most 150 nV/rtHz | 76.4 nV/rtHz (all: 55.9 to 76.4) | fast_hot | extracted array |
 | power | at most 0.6 mW | 0.399 mW | tt | extracted array |
 | function_typical | at most 1 LSB | 0.139 LSB | tt | extracted array |
-| function | at most 2 LSB | 0.199 LSB (all: 0.085 to 0.199) | fast_hot | extracted array |
-| range_glitch | at most 0.5 LSB | 0.015 LSB | slow_cold | extracted array |
+| function | at most 2 LSB | 0.202 LSB (all: 0.085 to 0.202) | fast_hot | extracted array |
+| range_glitch | at most 0.5 LSB | 0.010 LSB | fast_hot | extracted array |
 | logic_bench | 0 | 0 mismatches | RTL | Verilator bench |
 | logic_reset | 0 | 0 unknown bits | RTL | Icarus reset test |
 | flow_violations | 0 | 0 | slow and fast Liberty | routed dac_ctrl |
-| setup_slack | at least 0 ns | 7.292 ns (recovery of rst_n) | slow Liberty corner | routed dac_ctrl |
-| hold_slack | at least 0 ns | 0.337 ns (code[5] to bit_a[5]) | fast Liberty corner | routed dac_ctrl |
+| setup_slack | at least 0 ns | 7.236 ns | slow Liberty corner | routed dac_ctrl |
+| hold_slack | at least 0 ns | 0.325 ns | fast Liberty corner | routed dac_ctrl |
 | inl_high_stretch, inl_low_stretch | at most 0.5 LSB | 0.313 and 0.345 LSB | as above | model, mismatch |
-| sfdr_stretch | at least 66 dB | 72.1 dB (all: 72.1 to 72.8) | fast_hot, sample 3 | model, mismatch |
+| sfdr_stretch | at least 66 dB | 72.1 dB (all: 72.1 to 72.9) | fast_hot, sample 3 | model, mismatch |
 
 ### Power-down
 
 These rows are our own, not the specification's, and gate CI like its rows. The function bench ramps the supply
 over 10 us with rst_n low, releases reset at 11.9 us, raises en at the clock edge of 15 us with code 1023 of the
-high range, and reads that code 12.3 us later. The power bench holds every select at 0 with on low, as the
-controller does when off, for a 3 us transient after its operating point.
+high range, and reads that code 12.3 us later. The powerup bench holds reset (on and hiz low, every select 0) and
+ramps the supply over 1 us and over 10 us, each with the 10 uA present from t = 0 and arriving 200 ns after the
+ramp. The power bench holds every select at 0 with on low, as the controller does when off, for a 4 us transient
+after its operating point, and from 3 us drives 100 uA into the held pin. It then drives the high-impedance pin to
+0 V and to vdd, each from its own operating point.
 
 | Row | Bound | Worst figure | Corner | From |
 |---|---|---|---|---|
-| powerup_peak, output above vss until en's edge | at most 10 mV | 3.73 mV (all: 2.26 to 3.73) | fs_hot | extracted array |
-| wakeup, en's edge to within 0.5 LSB of code 1023 | at most 10 us | 2.39 us (all: 1.74 to 2.39) | slow_cold | extracted array |
-| wakeup_overshoot, past the code's level | at most 0.5 LSB | 0.0094 LSB (all: 0 to 0.0094) | fast_hot | extracted array |
+| powerup_peak, output above vss until en's edge | at most 10 mV | 1.45 mV (all: 0.48 to 1.45) | fs_hot | extracted array |
+| powerup_ramps, worst of the four ramps above | at most 10 mV | 4.71 mV (all: 2.67 to 4.71) | fs_hot | extracted array |
+| wakeup, en's edge to within 0.5 LSB of code 1023 | at most 10 us | 2.19 us (all: 1.77 to 2.19) | slow_cold | extracted array |
+| wakeup_overshoot, past the code's level | at most 0.5 LSB | 0.0059 LSB (all: 0 to 0.0059) | fast_hot | extracted array |
 | off_current, vdd, vrefp and vrefn with on = 0 | at most 1 uA at tt | 0.0012 uA | tt | extracted array |
+| off_leakage, high-impedance pin at 0 V and at vdd | at most 1 uA | 0.49 uA (all: 0.00004 to 0.49) | fs_hot | extracted array |
 | off_current_corners, printed | at most 1 uA | 0.49 uA (all: 0.0004 to 0.49) | fs_hot | extracted array |
 
-The off current is nearly all leakage of the LVT output device from vdd (493 nA at fs_hot, 169 nA at fast_hot,
-1.1 nA at tt), and the array's switches add under 0.1 nA at tt. Off, the output sits at most 0.12 mV above vss
-(power bench, every corner).
+The powerup bench's four cases at each corner (mV above vss, extracted array):
+
+| Ramp, bias | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|
+| 1 us, present from t = 0 | 2.97 | 2.67 | 2.59 | 2.66 |
+| 1 us, arriving after the ramp | 2.98 | 2.67 | 2.86 | 4.71 |
+| 10 us, present from t = 0 | 0.51 | 0.48 | 0.75 | 1.45 |
+| 10 us, arriving after the ramp | 0.52 | 0.47 | 1.48 | 3.24 |
+| 1 ms, present from t = 0 | 0.053 | 0.040 | 0.35 | 1.11 |
+| 1 ms, arriving after the ramp | 0.044 | 0.035 | 0.91 | 2.98 |
+
+The 1 ms ramps are not in CI. They ran once, by hand, on the powerup deck of the same CI run with its four cases
+replaced by these two, in the run folders that it left (ngspice with signoff's start-up file, one run a corner).
+Release 1.1's first landing read 17.8 to 35.7 mV for the 1 us ramp and 78 to 120 mV for a 1 us ramp with a late
+bias (design review of the power-down mode, R40).
+
+The off current is nearly all leakage of the LVT output device from vdd (494 nA at fs_hot, 170 nA at fast_hot,
+1.2 nA at tt), and the array's switches add under 0.1 nA at tt. The same leakage flows out of the high-impedance
+pin when it is driven to 0 V (491 nA at fs_hot). Driven to vdd, the pin takes at most 8.8 nA (fast_hot). Off and
+held, the output sits at most 0.12 mV above vss (power bench, every corner), and 100 uA into the pin read 171 to
+239 Ohm (row hold_resistance below).
 
 The planted faults were all caught:
 
 | Fault | Caught by |
 |---|---|
 | short_unit: a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high_typical, 3.23 LSB in its one nominal model run at tt |
-| miller_tenth: the Miller capacitor at a tenth of its value | phase_margin_typical, -22.5 deg at tt |
+| miller_tenth: the Miller capacitor at a tenth of its value | phase_margin_typical, -4.1 deg at tt |
 | ibias_pulldown: the pull-down of the bias mirror's gate wired to nsink in place of ibias | off_current, 21.6 uA at tt |
-| early_segment: the decoder turns segment 8 on one code early | logic_bench, 50318 mismatches |
+| early_segment: the decoder turns segment 8 on one code early | logic_bench, 53567 mismatches |
 | strap_unit: a unit strapped to the neighbouring segment's x wire (signoff/dac_array.toml) | lvs |
 
 short_unit names inl_high_typical, the same figure as inl_high in one nominal model run at tt, so that the fault
@@ -95,26 +120,30 @@ phase_margin_typical, the typical corner's share of phase_margin, for the same r
 
 The model bench runs once for each corner and sample, and once more at tt without mismatch for inl_high_typical.
 One transient of the transistor core (extracted array, op-amp schematic) holds 86 select patterns of the array with
-the buffer off, 3 us off with every select at 0, a wake-up into code 1023, two full-scale steps and a small step of
-the buffer, and then the static bench's 44 codes, both ends of the low range among them. The patterns and the walk,
+the buffer off, 3 us off with every select at 0 and 100 uA into the held pin for its middle microsecond, a wake-up
+into code 1023, two full-scale steps and a small step of the buffer, and then the static bench's 44 codes, both ends
+of the low range among them. The patterns and the walk,
 which are read settled, run at trtol=20, and the steps and the wake-up at ngspice's default (doc/failures.md,
 "Benches"). From the patterns it fits each half's
 conductance to vrefp and to vrefn, the series and termination conductances and the switches' leakage, by least
 squares over the reference currents and the current law at the summing node and the five ladder nodes. From the
-walk it fits the buffer's offset, gain and cubic term, and from the steps its time constant, slew rate and wake-up
-delay, each solved so that the compiled model reproduces the core's own figure. The Verilog-A model
+walk it fits the buffer's offset, gain and cubic term, from the off hold the held resistance, and from the steps
+its time constant, slew rate and wake-up delay, each solved so that the compiled model reproduces the core's own
+figure. The model's high-impedance state is one resistance of 1.8 MOhm to vss, the leakage bound of 1 uA at 1.8 V,
+and is not fitted. The Verilog-A model
 (model/firth_ladder.va, compiled by OpenVAF in the run folder) then sweeps all 2048 codes by a DC sweep and plays a
 1 kHz sine at 200 kS/s in each range. Its INL at the 42 codes of the transitions is compared with the core's, and
 its levels, span ratio, time constant and slope with the core's own.
 
 | Fitted or printed | All runs | tt mean |
 |---|---|---|
-| buffer gain | 1.9992 to 2.0010 | 2.0002 |
-| buffer offset at its output | -6.12 to 2.09 mV | -0.68 mV |
-| closed-loop time constant | 84.7 to 111.0 ns | 96.7 ns |
-| slew rate, 20 % to 80 % of both full-scale steps | 2.24 to 3.23 V/us | 2.78 V/us |
-| wake-up, on's edge to within 0.5 LSB of code 1023 | 1.85 to 2.47 us | 2.16 us |
-| wake-up delay of the card | 1.01 to 1.32 us | 1.20 us |
+| buffer gain | 1.9990 to 2.0013 | 2.0005 |
+| buffer offset at its output | -6.12 to 2.10 mV | -0.68 mV |
+| closed-loop time constant | 89.5 to 119.8 ns | 108.9 ns |
+| slew rate, 20 % to 80 % of both full-scale steps | 2.20 to 3.20 V/us | 2.76 V/us |
+| wake-up, on's edge to within 0.5 LSB of code 1023 | 1.90 to 2.53 us | 2.21 us |
+| held resistance, 100 uA into the held pin | 170.6 to 222.2 Ohm | 200.7 Ohm |
+| wake-up delay of the card | 1.03 to 1.33 us | 1.19 us |
 | largest reference current | 25.4 to 30.9 uA (code 1023, low range) | 27.7 uA |
 | SFDR, high range and low range | 72.4 to 73.0 dB and 72.1 to 73.4 dB | |
 
@@ -122,10 +151,10 @@ The printed rows of the model bench, with bounds of our own:
 
 | Row | Own bound | Worst figure | Corner |
 |---|---|---|---|
-| model_levels, largest level difference at the 44 walk codes | at most 0.5 LSB | 0.015 LSB (all: 0.004 to 0.015) | slow_cold, sample 3 |
+| model_levels, largest level difference at the 44 walk codes | at most 0.5 LSB | 0.016 LSB (all: 0.004 to 0.016) | slow_cold, sample 3 |
 | model_span_ratio, model less transistors | -1e-4 to 1e-4 | 1.7e-05 (all: -1.2e-05 to 1.7e-05) | fast_hot, sample 1 |
-| model_tau, compiled model against the core | -5 to 5 % | -0.0047 % (all: -0.0047 to -0.0015) | tt, sample 3 |
-| model_slew, compiled model against the core | -5 to 5 % | 0.0074 % (all: 0.0026 to 0.0074) | fast_hot, sample 3 |
+| model_tau, compiled model against the core | -5 to 5 % | -0.0043 % (all: -0.0043 to -0.0011) | tt, sample 5 |
+| model_slew, compiled model against the core | -5 to 5 % | 0.0068 % (all: 0.0029 to 0.0068) | fast_hot, sample 3 |
 | sfdr_added, worse range | at least 66 dB | 72.3 dB (all: 72.3 to 80.4) | fast_hot, sample 3 |
 
 Ideal 10-bit codes of the specified sine reach only 72.9 dB of SFDR, with the largest spur at the 21st harmonic,
@@ -144,9 +173,17 @@ These rows gate nothing. Their bounds are our own, not the specification's.
 
 | Row | Own bound | Worst figure | Corner | From |
 |---|---|---|---|---|
-| offset, code 0 against 2 VREFN | -10 to 10 mV | -6.03 mV (all: -6.03 to 2.24) | tt, sample 3 | extracted array, mismatch |
-| gain_error, high-range span | -0.5 to 0.5 % | -0.055 % (all: -0.055 to 0.051) | slow_cold, sample 7 | extracted array, mismatch |
+| offset, code 0 against 2 VREFN | -10 to 10 mV | -6.02 mV (all: -6.02 to 2.29) | tt, sample 3 | extracted array, mismatch |
+| gain_error, high-range span | -0.5 to 0.5 % | 0.067 % (all: -0.048 to 0.067) | slow_cold, sample 2 | extracted array, mismatch |
 | power_corners | at most 0.6 mW | 0.451 mW (all: 0.351 to 0.451) | fast_hot | extracted array |
+| hold_resistance, 100 uA into the held pin | at most 400 Ohm | 239 Ohm (all: 171 to 239) | fs_hot | extracted array |
+| supply_step, code 1023, to the other end of the supply range and back in 1 us edges | at most 50 LSB | 39.3 LSB (all: 16.5 to 39.3) | slow_cold | extracted array |
+| psrr_1k, supply to pin, code 512 | at least 60 dB | 54.3 dB (all: 54.3 to 66.6), missed | slow_cold | extracted array |
+| psrr_100k, the same | at least 20 dB | 25.5 dB (all: 25.5 to 26.7) | fs_hot | extracted array |
+
+The supply step goes from 1.8 V to 1.62 V at tt (16.5 LSB) and 360 mV at the other corners: from 1.98 V to 1.62 V
+at fast_hot and fs_hot (32.7 and 37.6 LSB), and from 1.62 V to 1.98 V at slow_cold. The rejection at 1 kHz misses
+our bound at slow_cold only, and signoff/pending lists it. It was not worked on.
 
 ### Offset
 
@@ -164,13 +201,15 @@ From the stability bench of the same run, worst output level first (schematic):
 
 | Corner | Open-loop gain at 0.3 V out | Crossover at 0.3 V out | Phase margin, worst level |
 |---|---|---|---|
-| tt | 98.4 dB | 1.74 MHz | 81.5 deg |
-| slow_cold | 100.0 dB | 1.86 MHz | 87.2 deg |
-| fast_hot | 92.9 dB | 1.75 MHz | 76.1 deg |
-| fs_hot | 87.6 dB | 1.54 MHz | 80.1 deg |
+| tt | 98.4 dB | 1.75 MHz | 86.0 deg |
+| slow_cold | 100.0 dB | 1.88 MHz | 93.0 deg |
+| fast_hot | 92.9 dB | 1.75 MHz | 78.7 deg |
+| fs_hot | 87.6 dB | 1.53 MHz | 83.0 deg |
 
-The worst margin, at fast_hot, keeps the second pole four times above the crossover (76 deg), and no 250 mV step
-of the stability bench overshoots at any corner.
+The worst margin, at fast_hot, is above our rule of 76 deg (second pole four times above the crossover), and no
+250 mV step of the stability bench overshoots at any corner. The feedback switches of the high-impedance state add
+capacitance at inn, and about 1 pF across Rf cancels the pole that it makes with the divider (doc/failures.md,
+"Power-up under fast ramps and the pin's off states").
 
 ### Array configuration
 
@@ -190,33 +229,42 @@ the drawing and gives the hand estimates of wire resistance.
 
 ### Run times
 
-The whole CI run (`time bash .ci/run` on a fresh clone, 8 cores) took 1206 s and 93.6 CPU-minutes of user time:
+The whole CI run (`time bash .ci/run` on a fresh clone, 8 cores) took 1203 s and 97.5 CPU-minutes of user time:
 `make function` as a new user runs it, pytest, the array's configuration on two cores beside the models
-configuration on six, and the open items. The models configuration spent 848 s on its rows and 133 s on its
-planted faults, the array's 222 s on its row. Wall time of each run, one ngspice thread each, from the files of its
+configuration on six, and the open items. The models configuration spent 921 s on its rows and 87 s on its
+planted faults, the array's 217 s on its row. Wall time of each run, one ngspice thread each, from the files of its
 run folder:
 
 | Bench | Runs | Mean | Longest | CPU-minutes |
 |---|---|---|---|---|
-| static | 30 | 50 s | 82 s | 24.7 |
-| model | 16 | 116 s | 171 s | 30.9 |
-| function | 4, and 1 more in `make function` | 202 s, and 160 s | 205 s | 13.5 and 2.7 |
-| settle | 4 | 52 s | 53 s | 3.5 |
-| power | 4 | 27 s | 28 s | 1.8 |
-| noise | 4 | 27 s | 29 s | 1.8 |
-| stability | 4 | 25 s | 26 s | 1.6 |
-| flow | 1 | 174 s | | 2.9 |
-| logic | 1 | 13 s | | 0.2 |
-| array | 30 | 13 s | 15 s | 6.6 |
+| static | 30 | 49 s | 88 s | 24.9 |
+| model | 16 | 129 s | 163 s | 34.6 |
+| function | 4, and 1 more in `make function` | 162 s, and 136 s | 173 s | 10.8 and 2.3 |
+| settle | 4 | 50 s | 51 s | 3.3 |
+| powerup | 4 | 42 s | 49 s | 2.8 |
+| power | 4 | 25 s | 35 s | 1.7 |
+| noise | 4 | 35 s | 40 s | 2.3 |
+| stability | 4 | 34 s | 36 s | 2.2 |
+| flow | 1 | 146 s | | 2.4 |
+| logic | 1 | 12 s | | 0.2 |
+| array | 30 | 13 s | 28 s | 6.7 |
 
-The faults reran one model run (short_unit, 132 s with its layout build), one power run (ibias_pulldown, 38 s),
-one stability run (miller_tenth, 26 s) and the logic bench (early_segment, 12 s).
+The faults reran one model run (short_unit, with its layout build), one power run (ibias_pulldown, 36 s), one
+stability run (miller_tenth, 26 s) and the logic bench (early_segment, 10 s), 87 s in all side by side.
 
-Our budget for the whole CI is 100 CPU-minutes. The machine that runs CI differs from run to run, so the same
-commit does not take the same time everywhere: the run of commit d878961 took 104.4 CPU-minutes, and the run of
-commit 7fe7402 here took 105.1, although it carried the first cuts below, because this machine ran each static run
-in 50 to 60 s where the earlier one took 41 s. The cuts of this release, each with its measurements in
-doc/failures.md ("Benches"):
+Our budget for the whole CI is 100 CPU-minutes, and this run kept it by 2.5 %. The machine that runs CI differs
+from run to run, so the same commit does not take the same time everywhere. The CI run of commit 514c526 here, an
+hour earlier, took 111.6 CPU-minutes and 1473 s (it failed on the model fit, see doc/failures.md, "Power-up under
+fast ramps and the pin's off states"), with the model bench at 39.5 CPU-minutes where this run took 34.6. Run by
+hand beside each other on this machine, the model bench's runs of commit 514c526 and of commit 9e7d27a, before it,
+took 162 and 157 s against 158 and 154 s (fast_hot, samples 1 and 2), 103 s against 108 s (slow_cold) and 130 s
+against 122 s (tt). The benches added here take about 4.5 CPU-minutes: the powerup bench, the power bench's
+high-impedance states and the rejection on the noise bench. Earlier, the run of commit d878961 took 104.4
+CPU-minutes, and the run of commit 7fe7402 105.1, although it carried the first cuts below, because that machine
+ran each static run in 50 to 60 s where the one before took 41 s. The powerup bench was cut from 81 s to 50 s a run
+at tt while it was written: each case is watched until 500 ns after the ramp or the bias in place of 2 us, the 1 ms
+ramp runs outside CI, and the rejection uses the noise bench's operating point. The cuts of this release, each with
+its measurements in doc/failures.md ("Benches"):
 
 - The model bench's core run holds the array patterns 1 us each with the buffer off, and runs them and the walk at
   trtol=20. Its buffer steps and wake-up keep ngspice's default. This took the core run from 16,367 to 12,572
@@ -267,8 +315,8 @@ The fs crossing at 1.98 V and 85 C is now the fourth corner, fs_hot, of signoff/
   25.8 nV/rtHz from the feedback resistors, of 84.0 nV/rtHz in all.
 - The extraction simulates each of the ten bars of a unit and each switch finger on its own, so the array's
   mismatch is drawn device by device as it is drawn in the layout.
-- rst_n and en are inputs that the specification does not list. Reset means off, so the output sits near vss
-  until en = 1 is clocked in after reset.
+- rst_n, en and hiz are inputs that the specification does not list. Reset means off with the pin held, so the
+  output sits near vss until en = 1 is clocked in after reset.
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
@@ -279,17 +327,29 @@ draws a code-dependent current from VREFP and returns it through VREFN, up to 30
 the low range (model bench of the CI run above, extracted array), and by analysis a series resistance bends the
 transfer by about 0.02 LSB per ohm in the high range. The bias is 10 uA flowing into the ibias pin.
 
-en is registered with the code on clk and cleared by rst_n, so reset means off. Off, every half sits on VREFN, the
-references carry no current, the buffer is switched off, and the output is held near vss. At power-up rst_n is held
-low while the supply ramps, and the output stays within 10 mV of vss (row powerup_peak). en = 1 at a clk edge after
-reset wakes the buffer, and the output reaches the level of the code loaded at that edge within 10 us (row
-wakeup).
+en and hiz are registered with the code on clk and cleared by rst_n, so reset means off with the pin held. Off,
+every half sits on VREFN, the references carry no current, and the buffer is switched off. With hiz = 0 the pin is
+held to vss by the buffer's output switch, about 200 Ohm (row hold_resistance). With hiz = 1 that switch and the
+feedback divider are open, and the pin leaks under 1 uA when driven anywhere from 0 V to vdd (row off_leakage), so
+an ADC input or a GPIO can share it. At power-up rst_n is held low while the supply ramps, and the pin stays within
+10 mV of vss (rows powerup_peak and powerup_ramps). en = 1 at a clk edge after reset wakes the buffer, and the
+output reaches the level of the code loaded at that edge within 10 us (row wakeup).
 
-| Mode | rst_n | en at the last clk edge | Selects | Buffer | Output |
+| Mode | rst_n | en, hiz at the last clk edge | Selects | Buffer | Pin |
 |---|---|---|---|---|---|
-| reset | 0 | cleared | all 0 | off | near vss |
-| off | 1 | 0 | all 0 | off | near vss |
-| on | 1 | 1 | code and range | on | the code's level |
+| reset | 0 | cleared | all 0 | off | held to vss |
+| off, held | 1 | 0, 0 | all 0 | off | held to vss |
+| off, high impedance | 1 | 0, 1 | all 0 | off | high impedance |
+| on | 1 | 1, any | code and range | on | the code's level |
+
+Two conditions are the user's to keep, because the circuit does not survive them gracefully:
+
+- rst_n low, or en = 0 clocked in, whenever vdd is below 1.62 V. A dip below that with the DAC on saturates the
+  loop, and on recovery the output device pulls the pin up with vdd, 141 to 253 LSB past its level for a dip to
+  1.3 V (design review of the power-down mode, R42). Steps within the operating range are printed by the powerup
+  bench (row supply_step).
+- ibias flowing whenever en = 1. The bias lost for 60 us while on dips the pin by 75 to 96 LSB when it returns
+  (same review, R43). While off, the bias may arrive at any time.
 
 | Port | Dir | Description |
 |---|---|---|
@@ -297,10 +357,11 @@ wakeup).
 | low_range | in | 1 selects the low range, sampled with the code |
 | en | in | 1 turns the DAC on, sampled with the code; 0 turns it off |
 | clk | in | update clock, 20 ns minimum period |
-| rst_n | in | asynchronous reset, low active; the DAC is off while it is low and until en = 1 is clocked in |
+| rst_n | in | asynchronous reset, low active; the DAC is off with its pin held while it is low and until en = 1 is clocked in |
+| hiz | in | 1 leaves the pin high impedance while off, 0 holds it to vss; sampled with the code, no effect while on |
 | vrefp, vrefn | in | references, 0.65 V and 0.15 V nominal |
 | ibias | in | 10 uA bias current into the pin |
-| out | out | buffered output, 10 kOhm to ground in parallel with 20 pF; near vss when off |
+| out | out | buffered output, 10 kOhm to ground in parallel with 20 pF; off, held to vss or high impedance |
 | vdd, vss | supply | 1.8 V +-10 %, -40 to 85 C |
 
 ## BUILD AND TEST

@@ -228,6 +228,46 @@ stability, settle and power benches while the switches were added.
 - **Settling slipped to 1.007 us at slow_cold** because the new bias path left the tail about 3 % low. A reference
   finger 4 % narrower than a tail finger (xpb5, w = 23 um) gives 0.975 us.
 
+## Power-up under fast ramps and the pin's off states
+
+These come from scratch decks of the buffer alone on its schematic, with the array as its Thevenin equivalent (5 kOhm
+to VREFN and 2 pF), 10 kOhm and 20 pF on the pin, at tt, slow_cold, fast_hot and fs_hot. Each ran the four cases of
+the powerup bench: ramps of 1 us and 10 us with the 10 uA present from the start or arriving after the ramp. The
+first version read 17.8 to 35.7 mV for the 1 us ramp and 41 to 120 mV with the bias late, as the review had found.
+
+- **The Miller capacitor tied first to the held pin.** With Cc removed the worst case fell to 5.9 mV (fs_hot), so
+  the branch is now opened while off. A switch alone did not do it, because whatever charges Cc's free plate
+  while the pin is held pushes the same current into the pin. An LVT PMOS switch gated by off leaked while off
+  lagged first by 10 to 30 mV, and at fs_hot the plate rose at 0.2 V/us, 1.2 uA into 10 kOhm (16.3 mV, 1 us ramp,
+  bias late). An LVT pull-up on the plate did the same at low supply (up to 41.8 mV at fs_hot).
+- **One switch type did not work at every corner.** The switch sits where first does, 0.70 to 0.79 V at slow_cold
+  and 1.44 to 1.55 V at fs_hot. An NMOS switch gated by on held the ramp, but with its body effect it barely
+  conducted at fs_hot, and after a wake-up the output did not settle to its level in 12 us. A standard-VT PMOS
+  switch leaked nothing in the ramp but barely conducted at slow_cold, with the same result there. The switch is
+  now an LVT NMOS gated by on in parallel with a standard-VT PMOS gated by off.
+- **The plate's pull-up must wait for xsw_out.** A standard-VT pull-up (w = 1, l = 1) left 7.3 mV at fs_hot with
+  the bias present. A high-VT pull-up (w = 0.42, l = 4) conducts only once xsw_out holds the pin, and brings that
+  case to 1.8 mV. It charges the plate slowly at slow_cold (0.94 V 5 us after a 10 us ramp), and wake-ups from
+  there were as before (2.0 to 2.1 us, no overshoot, also 2 us after a 1 us ramp).
+- **A switch at the divider's foot floated inn.** For the high-impedance pin the divider must open. At its foot,
+  the switch stayed open until keep rose, and the input pair's gate capacitance lifted inn to 26 mV, which drove
+  the pin through Rf (8.1 to 10.0 mV, 1 us ramp, bias late). The switch now sits under Rf, so that Rg holds inn.
+- **One switch under Rf bent the transfer.** Its resistance adds to Rf and rises with inn: 4 to 26 Ohm at slow_cold
+  (w = 200 um), 0.17 LSB of endpoint INL of the buffer alone. A matched switch above Rg carries the same current at
+  nearly the same level, and the pair cancels to 0.005 LSB.
+- **The pair's capacitance at inn cost phase margin.** Two standard-VT switches of w = 100 um read 73.7 deg at
+  fast_hot against our 76-deg rule (stability bench), and at w = 200 um a wake-up overshot by 8.6 mV at fast_hot in
+  the scratch deck. LVT switches of w = 25 um read 76.0 deg, with 0.024 LSB of INL at slow_cold.
+- **Narrow switches failed the model bench with mismatch.** In the CI run of commit 514c526 the buffer's transfer
+  at slow_cold, sample 2, left 0.043 LSB from its cubic fit, over the bench's 0.02 LSB gate, so that run gave no
+  model rows. The two w = 25 um switches mismatch, and their difference grows steeply with inn where their gate
+  drive is smallest. Switches of w = 100 um and about 1 pF across Rf, which cancels the pole that their capacitance
+  adds at inn, read 0.010 and 0.009 LSB in the same two samples and 78.7 deg at fast_hot. The slower loop at
+  slow_cold settles in 1.022 us where it took 0.979 us. Opened in series, the two LVT switches leak little.
+- **The high-impedance leakage read 617 nA at tt from a step of the pin.** Driving the pin from 0 V to vdd kicks
+  Cc's plate above vdd, and its weak pull-up takes microseconds to restore it, so the current read 1 us later was
+  Cc's. The power bench now starts each pin level from its own operating point, which reads 71 pA at tt.
+
 ## Controller and co-simulation
 
 - **Outputs above bit 30 read wrong.** ngspice's Verilator shim tests output bits with a 32-bit mask, so a 42-bit
