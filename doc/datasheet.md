@@ -271,5 +271,5 @@ each caught:
 | a unit strapped to the neighbouring segment in the layout | LVS of the array |
 | the decoder turning segment 8 on one code early | logic_bench, 53567 mismatches |
 
-The plots were drawn from `make plots` at commit 07df230, whose circuits and benches are those of 3344ff1 (schematic
+The plots were drawn from `make plots` at commit fd1ddac, whose circuits and benches are those of fa6397c (schematic
 buffer, extracted array). The crossed corners, run once outside CI on release 1.0's op-amp, are in the README.
