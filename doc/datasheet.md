@@ -138,6 +138,15 @@ temperature and fast PMOS (170 nA at fast_hot, 494 nA at fs_hot). The same leaka
 pin driven to 0 V. Driven to vdd, the pin takes at most 8.8 nA. The supply step is 180 mV at tt (1.8 V to 1.62 V)
 and 360 mV at the other corners (to 1.62 V from 1.98 V, or to 1.98 V from 1.62 V at slow_cold).
 
+The pin while off, at each corner (power bench of the same CI run, extracted array):
+
+| Corner | Held resistance | High impedance, pin at 0 V | High impedance, pin at vdd |
+|---|---|---|---|
+| tt | 200.7 Ohm | 0.53 nA out of the pin | 0.13 nA into the pin |
+| slow_cold | 171.3 Ohm | 0.02 nA out of the pin | 0.04 nA into the pin |
+| fast_hot | 222.2 Ohm | 144 nA out of the pin | 8.8 nA into the pin |
+| fs_hot | 239.2 Ohm | 491 nA out of the pin | 1.1 nA into the pin |
+
 The long sweep (doc/long_sweep.md, `make sweep` at commit d4876f5) walked every code of both ranges on the
 extracted array and release 1.0's buffer at tt and slow_cold, samples 1 and 2. Its INL was 0.15 to 0.34 LSB in the
 high range and 0.21 to 0.33 LSB in the low range, and it differed from the model's INL by at most 0.048 LSB at any
