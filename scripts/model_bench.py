@@ -443,6 +443,25 @@ def agreement(model_levels, walk, lsb):
     return figures
 
 
+def write_model(folder, parameters, corner):
+    """The model card of fitted parameters at a corner, and the model compiled beside it."""
+    card = f".param vdd={corner['vdd']} vrefp={corner['vrefp']} vrefn={corner['vrefn']}\n"
+    (folder / "model_card.inc").write_text(card + model_card(parameters, corner["vdd"]))
+    compiled = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(folder / "firth_ladder.osdi")],
+                              capture_output=True, text=True, check=False)
+    if compiled.returncode != 0 or not (folder / "firth_ladder.osdi").is_file():
+        raise BenchError(f"openvaf failed: {compiled.stdout[-400:]} {compiled.stderr[-400:]}")
+
+
+def model_transfer(folder):
+    """The compiled model's 2048 levels, high range first, by the DC sweep of its card."""
+    run_ngspice(folder, "model_dc.sp", static_model_deck(), ["model_dc.txt"])
+    codes, (levels,) = measure.read_wave(folder / "model_dc.txt", 1)
+    if not np.array_equal(codes, np.arange(2 * measure.CODES)):
+        raise BenchError("the model's DC sweep did not visit every code once")
+    return levels
+
+
 def run(corner):
     folder = pathlib.Path(corner["dir"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -458,18 +477,8 @@ def run(corner):
     reference_current = max(np.max(np.abs(held_rows(time, signals[CORE_SIGNALS.index(source)], holds, "walk")[:, 2]))
                             for source in ("i(vpos)", "i(vneg)"))
 
-    card = f".param vdd={corner['vdd']} vrefp={corner['vrefp']} vrefn={corner['vrefn']}\n"
-    (folder / "model_card.inc").write_text(card + model_card(parameters, corner["vdd"]))
-    compiled = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(folder / "firth_ladder.osdi")],
-                              capture_output=True, text=True, check=False)
-    if compiled.returncode != 0 or not (folder / "firth_ladder.osdi").is_file():
-        raise BenchError(f"openvaf failed: {compiled.stdout[-400:]} {compiled.stderr[-400:]}")
-
-    # STATIC TRANSFER
-    run_ngspice(folder, "model_dc.sp", static_model_deck(), ["model_dc.txt"])
-    codes, (levels,) = measure.read_wave(folder / "model_dc.txt", 1)
-    if not np.array_equal(codes, np.arange(2 * measure.CODES)):
-        raise BenchError("the model's DC sweep did not visit every code once")
+    write_model(folder, parameters, corner)
+    levels = model_transfer(folder)
     figures = measure.transfer_figures(levels)
     figures.update(agreement(levels, walk, lsb))
 

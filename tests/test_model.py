@@ -129,6 +129,15 @@ def test_buffer_fit_passes_a_residual_within_its_gate():
     assert residual == pytest.approx(0.01, abs=0.002)
 
 
+def test_buffer_fit_refuses_a_ripple_past_its_gate():
+    """0.03 LSB of ripple on the walk is past the 0.02 LSB gate; a gate loosened tenfold would pass it."""
+    inputs = np.linspace(0.15, 0.65, 44)
+    ripple = 0.03 * LSB * np.where(np.arange(44) % 2, 1, -1)
+    assert blocks.BUFFER_RESIDUAL == 0.02
+    with pytest.raises(measure.MeasureError, match="cubic fit"):
+        blocks.fit_buffer(inputs, 2 * inputs + ripple, 0.4, LSB)
+
+
 def test_buffer_fit_refuses_a_value_that_is_not_a_number():
     inputs = np.linspace(0.15, 0.65, 9)
     outputs = 2 * inputs
@@ -284,6 +293,15 @@ def test_match_takes_the_larger_difference_in_either_order(first, second):
     model = line()
     transistors = bumped(0.002 + 1.001 * line(), [(first, 0.12), (second, -0.05)])
     assert measure.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.12, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(16, 32), (32, 16)])
+def test_match_compares_the_binary_carries(first, second):
+    """Bumps at codes 16 and 32, the carries of the ladder's bits 4 and 5, which a match over the 15 unary
+    transitions alone would miss."""
+    model = line()
+    transistors = bumped(0.002 + 1.001 * line(), [(first, 0.11), (second, -0.06)])
+    assert measure.match_lsb(model, *walk_levels(transistors, walk_codes())) == pytest.approx(0.11, abs=1e-6)
 
 
 # Both sides carry the same bump at 448, so it cancels only where the model's INL enters with its sign. Each side
@@ -924,6 +942,31 @@ def test_model_off_holds_the_pin_or_lets_it_float(tmp_path, compiled):
     (tmp_path / "on").mkdir()
     _, (on,) = run_model(tmp_path / "on", compiled, card, "on.sp", off_state_deck(1.8), "off.txt")
     assert on[0] == pytest.approx(network_level(card, 0, stimulus.HIGH), abs=1e-6)
+
+
+def test_fitted_card_through_the_compiled_deck_gives_the_core_levels(tmp_path, core_fit):
+    """The parameters fitted from the synthetic core run, written and compiled as the bench writes them, sweep to
+    the core's walk levels. The deck's 1 Ohm in each reference, which the synthetic core lacks, moves a level by
+    about 0.02 LSB (at code 191); a card at twice the gain, or with the offset's sign flipped (2.4 mV), moves them
+    by far more."""
+    _, (parameters, walk, _) = core_fit
+    model_bench.write_model(tmp_path, parameters, {"vdd": 1.8, "vrefp": VP, "vrefn": VN})
+    levels = model_bench.model_transfer(tmp_path)
+    figures = model_bench.agreement(levels, walk, LSB)
+    assert figures["level_error_lsb"] < 0.1
+    assert abs(figures["span_ratio_error"]) < 1e-5
+    for code, low in ((0, stimulus.HIGH), (512, stimulus.HIGH), (measure.CODES - 1, stimulus.LOW)):
+        assert levels[code + low * measure.CODES] == pytest.approx(network_level(parameters, code, low), abs=1e-6)
+
+
+def test_card_at_twice_the_gain_or_a_flipped_offset_misses_the_levels(tmp_path, core_fit):
+    _, (parameters, walk, _) = core_fit
+    for name, changes in (("gain", {"gain": 2 * parameters["gain"]}), ("offset", {"offset": -parameters["offset"]})):
+        folder = tmp_path / name
+        folder.mkdir()
+        model_bench.write_model(folder, dict(parameters, **changes), {"vdd": 1.8, "vrefp": VP, "vrefn": VN})
+        figures = model_bench.agreement(model_bench.model_transfer(folder), walk, LSB)
+        assert figures["level_error_lsb"] > 2.0, name
 
 
 # LONG SWEEP

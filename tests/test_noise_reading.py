@@ -33,6 +33,20 @@ def test_noise_reading_of_a_resistor(tmp_path):
     assert figures["vn_1k_nv"] == pytest.approx(expected, rel=0.01)
 
 
+def test_noise_reading_of_an_rc_low_pass(tmp_path):
+    """10 kOhm into 1.59 nF has its corner at 10.0 kHz, where it reads 12.9 / sqrt(2) = 9.10 nV/rtHz; the grid's
+    points beside it read 10.1 (7.94 kHz) and 8.0 nV/rtHz (12.6 kHz)."""
+    deck = ["noise reading of an RC low pass", "vpos in 0 dc 0 ac 1", "rtest in out 10k", "ctest out 0 1.59n",
+            ".temp 27", ".control", "op"] + reading_lines() + [".endc", ".end"]
+    (tmp_path / "rc.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr[-500:]
+    assert "error" not in (result.stdout + result.stderr).lower()
+    figures = measure.read_figures_text(result.stdout)
+    assert figures["vn_10k_nv"] == pytest.approx(9.10, abs=0.05)
+    assert figures["vn_1k_nv"] == pytest.approx(12.8, abs=0.1)
+
+
 def test_noise_reading_refuses_a_grid_without_10_khz(tmp_path):
     lines = [re.sub(r"dec 10 100 100k", "dec 7 100 100k", line) for line in reading_lines()]
     deck = ["noise reading on a wrong grid", "vpos in 0 dc 0 ac 1", "rtest in out 10k", ".control", "op"] + lines + [

@@ -72,7 +72,7 @@ def test_static_of_a_short_wave_fails(corner, capsys):
 
 # FUNCTION
 
-def function_wave(error=None, glitch=None, wake_tau=0.5e-6, bump_mv=0.0, overshoot_lsb=0.0):
+def function_wave(error=None, glitch=None, wake_tau=0.5e-6, bump_mv=0.0, overshoot_lsb=0.0, bump_at=6e-6):
     """The function walk's output from power-up: near 0 V while off with a bump during the ramp, a wake-up with the
     given time constant and overshoot into the first code, then each code's ideal level with one held error."""
     walk = stimulus.FUNCTION_WALK
@@ -83,7 +83,7 @@ def function_wave(error=None, glitch=None, wake_tau=0.5e-6, bump_mv=0.0, oversho
     time, volts = held_wave(steps[1:], levels[1:], start=levels[0])
 
     off = np.linspace(0, walk.wake, 2001)[:-1]
-    off_volts = bump_mv * 1e-3 * np.exp(-(((off - 6e-6) / 1e-6) ** 2))
+    off_volts = bump_mv * 1e-3 * np.exp(-(((off - bump_at) / 0.3e-6) ** 2))
     first = steps[0]
     knee = min(20 * wake_tau, 0.8 * (first[1] - first[0]))
     wake = first[0] + np.concatenate([np.linspace(0, knee, 4001), np.linspace(knee, first[1] - first[0], 600)[1:-1]])
@@ -128,8 +128,11 @@ def test_function_glitch_at_a_range_change(corner, capsys):
     assert figures["glitch_lsb"] == pytest.approx(1.5, rel=1e-3)
 
 
-def test_function_power_up_peak(corner, capsys):
-    figures = run_function(corner, capsys, bump_mv=7.0)
+@pytest.mark.parametrize("bump_at", [6e-6, 11e-6, 13.5e-6])
+def test_function_power_up_peak(corner, capsys, bump_at):
+    """Bumps during the ramp, after it and after reset's release at 11.9 us are all before en's edge at 15 us."""
+    assert stimulus.FUNCTION_WALK.wake == 15e-6 and stimulus.FUNCTION_WALK.release == 11.9e-6
+    figures = run_function(corner, capsys, bump_mv=7.0, bump_at=bump_at)
     assert figures["powerup_peak_mv"] == pytest.approx(7.0, rel=1e-4)
 
 
