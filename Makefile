@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # The plots in doc/ are left out of the check for local changes, because each run of make plots rewrites them
 REVISION := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')
 
-.PHONY: setup cosim gds picture function model sweep logic flow plots test pytest signoff stimulus clean
+.PHONY: setup cosim gds picture function model sweep logic flow plots tables test pytest signoff stimulus clean
 
 # SET-UP
 setup: cosim
@@ -81,6 +81,12 @@ plots: setup gds
 	signoff sim $(CONFIG) noise --corner tt -j 1
 	signoff sim $(CONFIG) model --corner tt --samples 2 -j 2
 	$(PYTHON) -m scripts.plots --run "signoff sim at $(REVISION)"
+
+# GENERATED TABLES
+# The README's and the datasheet's tables from a CI run: make tables CI_BUILD=../fresh/build RUN="the CI run of commit X"
+tables:
+	test -n "$(CI_BUILD)" && test -n "$(RUN)"
+	$(PYTHON) -m scripts.doc_tables $(CI_BUILD) "$(RUN)"
 
 # TESTS AND SIGN-OFF
 test: setup pytest signoff

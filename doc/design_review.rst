@@ -51,8 +51,9 @@ plan, and the plan was fixed before design began. The last column says what cove
      - medium
      - The IP requires a reference source of at most 1 Ohm. Every bench feeds each reference through 1 Ohm, and the
        array uses wide reference buses.
-     - Covered now: every bench feeds each reference through 1 Ohm. The model bench fits each reference's source
-       resistance from its own run (1.000 Ohm) and the model carries it. The datasheet states the requirement.
+     - Covered now: every bench feeds each reference through 1 Ohm, and so does every deck of the model, whose own
+       r_refp and r_refn stay at 1 mOhm, not fitted, because the extracted array holds no wire resistance. The
+       datasheet states the requirement.
    * - R6
      - With one configuration of kind models, the drawn array's DRC, LVS and layout fault would be judged nowhere.
      - medium
@@ -422,3 +423,43 @@ verification code.
      - low
      - The datasheet requires ibias whenever en = 1.
      - Datasheet only; no bench.
+   * - R44
+     - The rows that compared the model's levels, span ratio, tau and slew with its core run printed and gated
+       nothing: a card written at twice the fitted gain with the offset's sign flipped passed every gating row. The
+       compiled-model tests wrote their own card, not the bench's.
+     - high
+     - model_levels, model_span_ratio, model_tau and model_slew gate at the three locked corners with five samples
+       each. The bench writes and compiles its card in one function, which a test calls.
+     - model bench rows; pytest test_model.py (parameters fitted from a synthetic core run, through the bench's card
+       and the compiled DC deck to the walk's levels, and the card at twice the gain or with the offset flipped).
+   * - R45
+     - off_current gated at tt alone and printed the other corners, so an output device three times wider passed
+       with 1.48 uA at fs_hot.
+     - medium
+     - One off_current row, gated at every corner.
+     - power bench, row off_current at every corner; the planted fault ibias_pulldown, which names it.
+   * - R46
+     - Figures of the README and the datasheet were typed by hand and drifted from the runs: a card slew of 2.95 V/us
+       where the bench fitted 3.20, a low-range transition comparison that no script computed, "84 walk codes" (44),
+       a plot missing from doc/, and R5 of this table saying that the model carries the 1 Ohm reference resistance.
+     - medium
+     - The tables of both come from a CI run's reports and run folders through scripts/doc_tables.py (`make
+       tables`), and the prose names other runs where it gives their figures. The card slew, the walk's count and
+       the plot were mended earlier; the low-range transition comparison is gone, the model comparing the low range
+       by its span ratio and levels; R5 is corrected.
+     - pytest test_doc_tables.py, on a recorded CI run in tests/cases/ci_run, which also refuses a missing check, a
+       garbled row, a missing bench, a garbled or missing figure, a missing or failed CI record and a bad marker.
+   * - R47
+     - The noise reading's test used a white source, so reading the grid point below or above 10 kHz passed, and
+       power-up windows ending at 8, 10 or 11.9 us passed every test.
+     - low
+     - A known-answer RC case, and power-up bumps after the ramp and after reset's release.
+     - pytest test_noise_reading.py (10 kOhm into 1.59 nF reads 9.10 nV/rtHz at 10 kHz) and test_post.py (bumps at
+       6, 11 and 13.5 us, en's edge at 15 us).
+   * - R48
+     - match_lsb's test bumps sat on unary codes only, so a match over the 15 unary transitions alone passed, and
+       the buffer fit's residual gate could be loosened tenfold.
+     - low
+     - Bumps at the binary carries, and a ripple past the gate.
+     - pytest test_model.py (bumps at codes 16 and 32 in both orders; 0.03 LSB of ripple refused by the 0.02 LSB
+       gate).

@@ -89,63 +89,37 @@ temperature and passives were run once outside CI, and every row was met there (
 
 ## ELECTRICAL CHARACTERISTICS
 
-Every figure below comes from the CI run of commit fa6397c (`bash .ci/run` on a fresh clone, 2026-12-21), unless
-its row names another run. Min and max are taken over the corners tt, slow_cold, fast_hot and fs_hot, or over the
-three locked corners and their fixed-seed mismatch samples where the source says "mismatch" (10 samples a corner
-for the static bench, 5 for the model bench). Typ is tt, and the mean of the tt samples for rows with mismatch.
-"Extracted" is the Magic extraction of the drawn array with the op-amp's schematic, "schematic" the buffer alone,
-and "model" the Verilog-A model with its parameters fitted by the model bench at the same corner and seed.
+The tables marked as generated are written by scripts/doc_tables.py (`make tables`) from the reports and run
+folders of one CI run, named below. Min and max are taken over the corners tt, slow_cold, fast_hot and fs_hot, or
+over the three locked corners and their fixed-seed mismatch samples where the source says "mismatch" (10 samples a
+corner for the static bench, 5 for the model bench). Typ is tt, and the mean of the tt samples for rows with
+mismatch. "Extracted" is the Magic extraction of the drawn array with the op-amp's schematic, "schematic" the buffer
+alone, and "model" the Verilog-A model with its parameters fitted by the model bench at the same corner and seed.
+A limit marked "own bound" is ours, not the specification's, and "none (own bound ...)" is printed and gates
+nothing.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+<!-- generated: run (scripts/doc_tables.py from the CI run; do not edit) -->
+<!-- end of generated: run -->
+
+<!-- generated: characteristics (scripts/doc_tables.py from the CI run; do not edit) -->
+<!-- end of generated: characteristics -->
+
+From other runs, outside CI:
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Resolution | | | 10 | | bit | | |
-| INL, high range | largest magnitude, endpoint fit, all 1024 codes | 0.107 | 0.190 | 0.313 | LSB | at most 1.0 | model, mismatch |
-| INL, low range | largest magnitude, endpoint fit, own LSB | 0.171 | 0.234 | 0.345 | LSB | at most 1.0 | model, mismatch |
-| Smallest step | either range, own LSB | 0.801 | 0.861 | 0.917 | LSB | at least 0 | model, mismatch |
-| DNL | largest magnitude at the 15 unary transitions and 6 binary carries, high range | 0.091 | 0.146 | 0.191 | LSB | at most 0.5 | extracted, mismatch |
-| Span ratio | low-range span over high-range span | 0.49965 | 0.50002 | 0.50034 | | 0.499 to 0.501 | extracted, mismatch |
-| Model against transistors | largest endpoint-fit INL difference at both codes of the 21 major transitions, same seed | 0.002 | 0.006 | 0.019 | LSB | at most 0.15 | model against extracted, mismatch |
-| Offset | code 0, high range, against 2 VREFN | -6.02 | -0.24 | 2.29 | mV | none (own bound 10) | extracted, mismatch |
-| Op-amp input offset sigma | 30 seeds of the op-amp in the buffer's feedback, tt (`make offset` at commit 0c2d347) | | 0.951 | | mV | none (own goal 0.7, not met) | schematic, mismatch |
-| Gain error | high-range span against 2 (VREFP - VREFN) 1023/1024 | -0.048 | 0.007 | 0.067 | % | none (own bound 0.5) | extracted, mismatch |
-| Settling | 0 to 1023 and back, high range, to 0.5 LSB from the clock edge | 0.743 | 0.898 | 1.022 | us | at most 2 | extracted |
-| Range-change glitch | past the levels before and after, codes 512 and 1023 | 0.0063 | 0.0088 | 0.010 | LSB | at most 0.5 | extracted |
-| Whole-circuit error | output against the ideal line, code walk in both ranges | 0.085 | 0.139 | 0.202 | LSB | at most 1 at tt, 2 at every corner | extracted |
-| Phase margin | gain 2, 10 kOhm and 20 pF, worst of 0.3, 0.8 and 1.3 V out | 78.7 | 86.0 | 93.0 | deg | at least 55 | schematic |
-| Open-loop gain | 0.3 V out, 8 kOhm total load | 87.6 | 98.4 | 100.0 | dB | none | schematic |
-| Closed-loop time constant | 31 mV step at 0.8 V out | 89.5 | 108.9 | 119.8 | ns | none | block runs of the model bench, mismatch |
-| Slew rate | 20 % to 80 % of a full-scale step, mean of both directions | 2.20 | 2.76 | 3.20 | V/us | none | block runs of the model bench, mismatch |
-| Output noise density | 10 kHz, code 512, high range | 55.9 | 67.1 | 76.4 | nV/rtHz | at most 150 | extracted, .noise |
-| Power | supply, references and bias, load removed, worst of six codes | 0.351 | 0.399 | 0.451 | mW | at most 0.6 at tt | extracted |
-| Off current | vdd, vrefp and vrefn with on = 0 | 0.0004 | 0.0012 | 0.49 | uA | at most 1 at tt (own bound) | extracted |
-| Held resistance | off with hiz = 0, 100 uA into the pin | 171 | 201 | 239 | Ohm | none (own bound 400) | extracted |
-| High-impedance leakage | off with hiz = 1, pin driven to 0 V and to vdd, larger magnitude | 0.00004 | 0.0005 | 0.49 | uA | at most 1 (own bound) | extracted |
-| Supply step | code 1023, supply to the other end of its range and back with 1 us edges | 16.5 | 16.5 | 39.3 | LSB | none (own bound 50) | extracted |
-| Supply rejection, 1 kHz | supply to pin, code 512, high range | 54.3 | 65.4 | 66.6 | dB | none (own bound 60, missed at slow_cold) | extracted |
-| Supply rejection, 100 kHz | the same | 25.5 | 26.3 | 26.7 | dB | none (own bound 20) | extracted |
-| Power-up peak | output above vss, 10 us supply ramp with rst_n low, until en's edge | 0.48 | 0.53 | 1.45 | mV | at most 10 (own bound) | extracted |
-| Power-up peak, fast ramps | rst_n low, every select 0, ramps of 1 us and 10 us, bias present from the start or arriving 200 ns after the ramp, worst of the four | 2.67 | 2.98 | 4.71 | mV | at most 10 (own bound) | extracted |
-| Power-up peak, 1 ms ramp | the same, bias present or late, worse of the two (hand run on the deck of the CI run, README) | 0.040 | 0.053 | 2.98 | mV | none | extracted |
-| Wake-up time | en's clock edge to within 0.5 LSB of code 1023 | 1.77 | 2.09 | 2.19 | us | at most 10 (own bound) | extracted |
-| Wake-up overshoot | past the code's level | 0 | 0.0001 | 0.0059 | LSB | at most 0.5 (own bound) | extracted |
-| Reference current | largest of VREFP and VREFN over the held codes | 25.4 | 27.7 | 30.9 | uA | none | extracted, mismatch |
-| Setup slack | clk at 20 ns, slow and fast Liberty corners, 5 % derate | | 7.24 | | ns | at least 0 | routed dac_ctrl |
-| Hold slack | same | | 0.325 | | ns | at least 0 | routed dac_ctrl |
-| Routing violations | DRC, antenna and unrouted nets | | 0 | | | 0 | routed dac_ctrl |
+| Op-amp input offset sigma | 30 seeds of the op-amp in the buffer's feedback, tt | | 0.951 | | mV | `make offset` at commit 0c2d347, before the power-up hold and the feedback switches; own goal 0.7, not met | schematic, mismatch |
+| Power-up peak, 1 ms ramp | rst_n low, every select 0, bias present or late, worse of the two | 0.040 | 0.053 | 2.98 | mV | hand run on the powerup deck of the CI run of commit fa6397c (README, "Rows of our own that gate") | extracted |
 
 Off current is nearly all leakage of the output device from vdd, which is LVT for headroom, so it grows with
-temperature and fast PMOS (170 nA at fast_hot, 494 nA at fs_hot). The same leakage flows out of the high-impedance
-pin driven to 0 V. Driven to vdd, the pin takes at most 8.8 nA. The supply step is 180 mV at tt (1.8 V to 1.62 V)
-and 360 mV at the other corners (to 1.62 V from 1.98 V, or to 1.98 V from 1.62 V at slow_cold).
+temperature and fast PMOS. The same leakage flows out of the high-impedance pin driven to 0 V. The supply step is
+180 mV at tt (1.8 V to 1.62 V) and 360 mV at the other corners (to 1.62 V from 1.98 V, or to 1.98 V from 1.62 V at
+slow_cold).
 
-The pin while off, at each corner (power bench of the same CI run, extracted array):
+The pin while off, at each corner (power bench, extracted array; a negative current flows out of the pin):
 
-| Corner | Held resistance | High impedance, pin at 0 V | High impedance, pin at vdd |
-|---|---|---|---|
-| tt | 200.7 Ohm | 0.53 nA out of the pin | 0.13 nA into the pin |
-| slow_cold | 171.3 Ohm | 0.02 nA out of the pin | 0.04 nA into the pin |
-| fast_hot | 222.2 Ohm | 144 nA out of the pin | 8.8 nA into the pin |
-| fs_hot | 239.2 Ohm | 491 nA out of the pin | 1.1 nA into the pin |
+<!-- generated: off_pin (scripts/doc_tables.py from the CI run; do not edit) -->
+<!-- end of generated: off_pin -->
 
 The long sweep (doc/long_sweep.md, `make sweep` at commit d4876f5) walked every code of both ranges on the
 extracted array and release 1.0's buffer at tt and slow_cold, samples 1 and 2. Its INL was 0.15 to 0.34 LSB in the
@@ -228,8 +202,8 @@ The model has no vdd or ibias pin.
   offset are fitted with the bench's load of 10 kOhm in parallel with 20 pF, and hold for that load.
 - The tanh limiter softens the knee, so the model slews more slowly than its card value. tau and slew_rate are
   therefore chosen so that the compiled model reproduces the core's 10 % to 90 % time of the 31 mV step at 0.8 V
-  and its mean 20 % to 80 % slope of the full-scale steps both ways. At tt the card reads 3.45 V/us for a
-  measured slope of 2.74 V/us (nominal tt run of the CI run named below).
+  and its mean 20 % to 80 % slope of the full-scale steps both ways. The card's slew rate therefore lies above the
+  measured slope (table below).
 - The core run holds the array patterns with on low, then 3 us with every select at 0, then raises on with code
   1023. From 1 us to 2 us of that off hold, 100 uA flows into the held pin, and r_hold is the rise of the pin less
   the share of the 10 kOhm load. t_wake is the time from on's rise to within 0.5 LSB of the final level, less the time that the model's own
@@ -239,17 +213,17 @@ The model is driven from dac_ctrl in ngspice through the subcircuit dac_ctrl_dri
 Its outputs carry the model's port names, seg_a1 to bit_b5 and then on, each through 2 kOhm, and then out_hiz,
 which goes to the model's hiz. With on low every select is 0. The card's vth must be half the vdd parameter, which sets the drive's high level.
 
-The model bench compares the compiled model with the same run's transistor core. The rows below print only and
-their bounds are our own. The figures are from the CI run of commit fa6397c, over the three locked corners and
-five mismatch samples each (extracted array, op-amp schematic).
+The model bench's fitted and printed figures, over the three locked corners and five mismatch samples each
+(extracted array, op-amp schematic):
 
-| Row | Own bound | Worst figure | Corner |
-|---|---|---|---|
-| model_levels, largest level difference at the 44 walk codes | at most 0.5 LSB | 0.016 LSB (all: 0.004 to 0.016) | slow_cold, sample 3 |
-| model_span_ratio, model less transistors | -1e-4 to 1e-4 | 1.7e-05 (all: -1.2e-05 to 1.7e-05) | fast_hot, sample 1 |
-| model_tau, compiled model against the core | -5 to 5 % | -0.0043 % (all: -0.0043 to -0.0011) | tt, sample 5 |
-| model_slew, compiled model against the core | -5 to 5 % | 0.0068 % (all: 0.0029 to 0.0068) | fast_hot, sample 3 |
-| sfdr_added, worse range | at least 66 dB | 72.3 dB (all: 72.3 to 80.4) | fast_hot, sample 3 |
+<!-- generated: model_fit (scripts/doc_tables.py from the CI run; do not edit) -->
+<!-- end of generated: model_fit -->
+
+The model bench compares the compiled model with the same run's transistor core. The first four rows below gate CI
+and sfdr_added prints; all their bounds are our own.
+
+<!-- generated: model_rows (scripts/doc_tables.py from the CI run; do not edit) -->
+<!-- end of generated: model_rows -->
 
 Ideal 10-bit codes of the specified sine, held for 5 us each, reach only 72.9 dB of SFDR, with the largest spur at
 the 21st harmonic (scripts/model_bench.py, ideal_sfdr_db). The model's SFDR in the characteristics therefore
@@ -268,17 +242,11 @@ largest difference.
 
 ## VERIFICATION
 
-The configurations in signoff/ hold every row above that has a limit, and CI runs them on every landing. The CI run
-of commit fa6397c ended in SIGNOFF PASS for both, in 1203 s on 8 cores. It included the five planted faults,
-each caught:
+The configurations in signoff/ hold every row above that has a limit, and CI runs them on every landing, with the
+planted faults below, each of which must be caught.
 
-| Fault | Caught by |
-|---|---|
-| a unit of segment 1 drawn 10 % short (layout and schematic) | inl_high_typical, 3.23 LSB |
-| the Miller capacitor at a tenth of its value | phase_margin_typical, -4.1 deg at tt |
-| the pull-down of the bias mirror's gate wired to the wrong net | off_current, 21.6 uA |
-| a unit strapped to the neighbouring segment in the layout | LVS of the array |
-| the decoder turning segment 8 on one code early | logic_bench, 53567 mismatches |
+<!-- generated: faults (scripts/doc_tables.py from the CI run; do not edit) -->
+<!-- end of generated: faults -->
 
 The plots were drawn from `make plots` at commit fd1ddac, whose circuits and benches are those of fa6397c (schematic
 buffer, extracted array). The crossed corners, run once outside CI on release 1.0's op-amp, are in the README.
