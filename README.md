@@ -199,7 +199,9 @@ bench's CPU-minutes are the sum of its runs:
 Our budget for the whole CI is 100 CPU-minutes and 30 minutes on 8 cores. The machine that runs CI differs from run
 to run, so the same commit does not take the same time everywhere: the CI run of commit 514c526 took 111.6
 CPU-minutes and 1473 s, and that of commit fa6397c, an hour later with the same benches but for a switch width,
-97.5 CPU-minutes and 1203 s (`time bash .ci/run`). The cuts of this release, each with its measurements in
+97.5 CPU-minutes and 1203 s (`time bash .ci/run`). The speed of one core drifts too: the static bench's deck of
+that run at fast_hot, sample 1, run by hand alone, took 49 s of user time, and 66 to 69 s twenty minutes later, alone
+or as one of eight. The cuts of this release, each with its measurements in
 doc/failures.md ("Benches"):
 
 - The model bench's core run holds the array patterns 1 us each with the buffer off, and runs them and the walk at
@@ -326,6 +328,7 @@ Other targets, none of them run by CI:
 | `make offset` | 30 fixed seeds of the op-amp in the buffer's feedback at tt, and the sigma of its input offset |
 | `make sweep` | every code of both ranges on the transistor core at tt and slow_cold, samples 1 and 2, beside the model bench, then doc/long_sweep.md (about 30 minutes on 4 cores) |
 | `make plots` | function at tt, settle at tt, slow_cold and fast_hot, stability and noise at tt, the model bench at tt, then the datasheet plots in doc/ |
+| `make tables CI_BUILD=DIR RUN="..."` | the generated tables of this README and doc/datasheet.md, from the build folder DIR of a CI run (scripts/doc_tables.py); it writes nothing unless every table could be made |
 
 CI runs `bash .ci/run`, which installs what is missing, runs `make function` as a new user would, and then calls
 `make test`. One bench at one corner runs with `signoff sim signoff/firth_ladder.toml BENCH --corner tt` (add
@@ -342,7 +345,7 @@ renders doc/dac_array_layout.png from it.
 | layout/ | the klayout.db script that draws dac_array |
 | model/ | the Verilog-A model for OpenVAF |
 | flow/ | the OpenROAD flow script of dac_ctrl, its settings, constraints and final timing |
-| scripts/ | measurements that the benches' post steps run, the model, sweep and logic benches, the stimulus generator, the plots and the layout picture |
+| scripts/ | measurements that the benches' post steps run, the model, sweep and logic benches, the stimulus generator, the plots, the layout picture and the generator of the documents' tables |
 | signoff/ | the two sign-off configurations, their locked limits and the open items |
 | tests/ | pytest cases and planted faults |
 | doc/ | datasheet and its plots, design review table, design failure notes, the long sweep's record, the layout note and its picture |
