@@ -473,7 +473,7 @@ def limit_words(row, figures):
 
 def characteristics_table(run):
     rows, figures = run["rows"], run["figures"]
-    lines = []
+    lines = [["Resolution", "", "", "10", "", "bit", "", ""]]
     for parameter, conditions, bench, name, digits, unit, row_name, words in CHARACTERISTICS:
         values = figure(run["runs"](bench), name, bench)
         if len(values) == 1:

@@ -226,7 +226,7 @@ and sfdr_added prints; all their bounds are our own.
 <!-- end of generated: model_rows -->
 
 Ideal 10-bit codes of the specified sine, held for 5 us each, reach only 72.9 dB of SFDR, with the largest spur at
-the 21st harmonic (scripts/model_bench.py, ideal_sfdr_db). The model's SFDR in the characteristics therefore
+the 21st harmonic (scripts/model_bench.py, ideal_sfdr_db). The model's SFDR in the first table above therefore
 shows mostly the codes' quantization. The added SFDR compares each harmonic of the model's output with that of the
 ideal held codes, scaled and delayed by the fundamental's gain and phase, and takes the fundamental against the
 largest difference.
