@@ -39,11 +39,35 @@ bench, 5 for the model bench), and the other rows ran at the four corners tt, sl
 1.98 V and 85 C). doc/datasheet.md gives min, typical and max of each.
 
 <!-- generated: run (scripts/doc_tables.py from the CI run; do not edit) -->
+Every figure in the generated tables is from the CI run of commit 423f791 (`bash .ci/run` on a fresh clone beside ../shared, 2026-12-21, 8 cores, 1648 s from start to end, 120.7 CPU-minutes of user time). In it firth_ladder.toml ended in SIGNOFF PASS and dac_array.toml ended in SIGNOFF PASS.
 <!-- end of generated: run -->
 
 The specification's rows, its stretch rows last:
 
 <!-- generated: spec_rows (scripts/doc_tables.py from the CI run; do not edit) -->
+| Row | Limit | Worst figure | Corner | From |
+|---|---|---|---|---|
+| dnl | at most 0.5 LSB | 0.191 LSB (all: 0.0912 to 0.191) | slow_cold, sample 10 | extracted array, mismatch |
+| span_ratio | 0.499 to 0.501 | 0.49965 (all: 0.49965 to 0.50034) | slow_cold, sample 6 | extracted array, mismatch |
+| inl_high | at most 1 LSB | 0.313 LSB (all: 0.107 to 0.313) | slow_cold, sample 2 | model, mismatch |
+| inl_low | at most 1 LSB | 0.345 LSB (all: 0.171 to 0.345) | fast_hot, sample 3 | model, mismatch |
+| monotonic | at least 0 LSB | 0.801 LSB (all: 0.801 to 0.917) | fast_hot, sample 3 | model, mismatch |
+| model_match | at most 0.15 LSB | 0.0191 LSB (all: 0.00199 to 0.0191) | fast_hot, sample 1 | model against extracted array, mismatch |
+| settling | at most 2 us | 1.02 us (all: 0.743 to 1.02) | slow_cold | extracted array |
+| phase_margin | at least 55 deg | 78.7 deg (all: 78.7 to 93.0) | fast_hot | schematic |
+| noise | at most 150 nV/rtHz | 76.4 nV/rtHz (all: 55.9 to 76.4) | fast_hot | extracted array |
+| power | at most 0.6 mW | 0.399 mW | tt | extracted array |
+| function_typical | at most 1 LSB | 0.139 LSB | tt | extracted array |
+| function | at most 2 LSB | 0.202 LSB (all: 0.0849 to 0.202) | fast_hot | extracted array |
+| range_glitch | at most 0.5 LSB | 0.0104 LSB (all: 0.00630 to 0.0104) | fast_hot | extracted array |
+| logic_bench | at most 0 | 0 | tt | RTL bench |
+| logic_reset | at most 0 | 0 | tt | RTL bench |
+| flow_violations | at most 0 | 0 | tt | routed dac_ctrl |
+| setup_slack | at least 0 ns | 7.236 ns | tt | routed dac_ctrl |
+| hold_slack | at least 0 ns | 0.325 ns | tt | routed dac_ctrl |
+| inl_high_stretch | at most 0.5 LSB | 0.313 LSB (all: 0.107 to 0.313) | slow_cold, sample 2 | model, mismatch |
+| inl_low_stretch | at most 0.5 LSB | 0.345 LSB (all: 0.171 to 0.345) | fast_hot, sample 3 | model, mismatch |
+| sfdr_stretch | at least 66 dB | 72.1 dB (all: 72.1 to 72.8) | fast_hot, sample 3 | model, mismatch |
 <!-- end of generated: spec_rows -->
 
 ### Rows of our own that gate
@@ -67,11 +91,31 @@ R44). tests/test_model.py takes parameters fitted from a synthetic core run thro
 the compiled deck to the levels.
 
 <!-- generated: own_rows (scripts/doc_tables.py from the CI run; do not edit) -->
+| Row | Own bound | Worst figure | Corner | From |
+|---|---|---|---|---|
+| model_levels | at most 0.5 LSB | 0.0157 LSB (all: 0.00397 to 0.0157) | slow_cold, sample 3 | model against extracted array, mismatch |
+| model_span_ratio | -0.0001 to 0.0001 | 1.7e-05 (all: -1.3e-05 to 1.7e-05) | fast_hot, sample 1 | model against extracted array, mismatch |
+| model_tau | -5 to 5 % | -0.00430 % (all: -0.00430 to -0.00110) | tt, sample 5 | model against extracted array, mismatch |
+| model_slew | -5 to 5 % | 0.00678 % (all: 0.00292 to 0.00678) | fast_hot, sample 3 | model against extracted array, mismatch |
+| powerup_peak | at most 10 mV | 1.45 mV (all: 0.480 to 1.45) | fs_hot | extracted array |
+| powerup_ramps | at most 10 mV | 4.71 mV (all: 2.67 to 4.71) | fs_hot | extracted array |
+| wakeup | at most 10 us | 2.19 us (all: 1.77 to 2.19) | slow_cold | extracted array |
+| wakeup_overshoot | at most 0.5 LSB | 0.00595 LSB (all: 1.84e-06 to 0.00595) | fast_hot | extracted array |
+| off_current | at most 1 uA | 0.494 uA (all: 4.40e-04 to 0.494) | fs_hot | extracted array |
+| off_leakage | at most 1 uA | 0.491 uA (all: 3.58e-05 to 0.491) | fs_hot | extracted array |
+| phase_margin_typical | at least 55 deg | 86.0 deg | tt | schematic |
+| inl_high_typical | at most 1 LSB | 0.0753 LSB | tt | model |
 <!-- end of generated: own_rows -->
 
 The powerup bench's four cases at each corner, in mV above vss (extracted array):
 
 <!-- generated: powerup_cases (scripts/doc_tables.py from the CI run; do not edit) -->
+| Ramp, bias (mV above vss) | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|
+| 1 us, present from t = 0 | 2.97 | 2.67 | 2.59 | 2.66 |
+| 1 us, arriving after the ramp | 2.98 | 2.67 | 2.86 | 4.71 |
+| 10 us, present from t = 0 | 0.512 | 0.479 | 0.752 | 1.45 |
+| 10 us, arriving after the ramp | 0.516 | 0.472 | 1.48 | 3.24 |
 <!-- end of generated: powerup_cases -->
 
 Ramps of 1 ms are not in CI. They ran once, by hand, on the powerup deck of the CI run of commit fa6397c with its
@@ -91,11 +135,25 @@ current is nearly all leakage of the LVT output device from vdd, and the same le
 high-impedance pin driven to 0 V.
 
 <!-- generated: off_pin (scripts/doc_tables.py from the CI run; do not edit) -->
+| Figure | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|
+| Held resistance | 200.7 Ohm | 171.3 Ohm | 222.1 Ohm | 239.2 Ohm |
+| Off current | 1.2 nA | 0.44 nA | 170 nA | 494 nA |
+| High impedance, pin at 0 V, current into it | -0.53 nA | -0.019 nA | -144 nA | -491 nA |
+| High impedance, pin at vdd, current into it | 0.13 nA | 0.036 nA | 8.8 nA | 1.1 nA |
+| Held pin above vss | 1.1e-04 mV | 3.3e-06 mV | 0.032 mV | 0.12 mV |
 <!-- end of generated: off_pin -->
 
 The planted faults:
 
 <!-- generated: faults (scripts/doc_tables.py from the CI run; do not edit) -->
+| Fault | Planted | Caught by |
+|---|---|---|
+| early_segment | the decoder turns segment 8 on one code early | logic_bench, 53567 at tt |
+| miller_tenth | the Miller capacitor at a tenth of its value | phase_margin_typical, -4.10 deg at tt |
+| short_unit | a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high_typical, 3.23 LSB at tt |
+| ibias_pulldown | the pull-down of the bias mirror's gate wired to nsink in place of ibias | off_current, 22.5 uA at fs_hot |
+| strap_unit | a unit strapped to the neighbouring segment's x wire (signoff/dac_array.toml) | lvs of dac_array |
 <!-- end of generated: faults -->
 
 short_unit names inl_high_typical, the same figure as inl_high in one nominal model run at tt, so that the fault
@@ -122,6 +180,20 @@ with the core's, and its levels, span ratio, time constant and slope with the co
 samples (the nominal tt run left out):
 
 <!-- generated: model_fit (scripts/doc_tables.py from the CI run; do not edit) -->
+| Fitted or printed | All samples | tt mean |
+|---|---|---|
+| buffer gain | 1.9990 to 2.0013 | 2.0005 |
+| buffer offset at its output | -6.12 to 2.10 mV | -0.678 mV |
+| closed-loop time constant | 89.50 to 119.8 ns | 108.9 ns |
+| slew rate, 20 % to 80 % of both full-scale steps | 2.20 to 3.20 V/us | 2.76 V/us |
+| slew rate of the card | 2.55 to 3.90 V/us | 3.48 V/us |
+| wake-up, on's edge to within 0.5 LSB of code 1023 | 1.90 to 2.53 us | 2.21 us |
+| wake-up delay of the card | 1.03 to 1.33 us | 1.19 us |
+| held resistance, 100 uA into the held pin | 170.6 to 222.2 Ohm | 200.7 Ohm |
+| largest reference current | 25.4 to 30.9 uA | 27.7 uA |
+| buffer fit's largest residual | 8.6e-04 to 0.018 LSB | 0.0036 LSB |
+| SFDR, high range | 72.4 to 73.0 dB | 72.7 dB |
+| SFDR, low range | 72.1 to 73.4 dB | 72.8 dB |
 <!-- end of generated: model_fit -->
 
 The card's slew rate lies above the measured slope, because the model's tanh limiter softens the knee
@@ -141,6 +213,16 @@ doc/long_sweep.md holds its table. The transistors' INL was 0.15 to 0.34 LSB, th
 These rows gate nothing. Their bounds are our own, not the specification's.
 
 <!-- generated: printed_rows (scripts/doc_tables.py from the CI run; do not edit) -->
+| Row | Own bound | Worst figure | Corner | From |
+|---|---|---|---|---|
+| sfdr_added | at least 66 dB | 72.3 dB (all: 72.3 to 80.4) | fast_hot, sample 3 | model, mismatch |
+| offset | -10 to 10 mV | -6.02 mV (all: -6.02 to 2.29) | tt, sample 3 | extracted array, mismatch |
+| gain_error | -0.5 to 0.5 % | 0.0667 % (all: -0.0481 to 0.0667) | slow_cold, sample 2 | extracted array, mismatch |
+| supply_step | at most 50 LSB | 39.3 LSB (all: 16.5 to 39.3) | slow_cold | extracted array |
+| psrr_1k | at least 60 dB | 54.3 dB (all: 54.3 to 66.6), missed | slow_cold | extracted array |
+| psrr_100k | at least 20 dB | 25.5 dB (all: 25.5 to 26.7) | fs_hot | extracted array |
+| hold_resistance | at most 400 Ohm | 239 Ohm (all: 171 to 239) | fs_hot | extracted array |
+| power_corners | at most 0.6 mW | 0.451 mW (all: 0.351 to 0.451) | fast_hot | extracted array |
 <!-- end of generated: printed_rows -->
 
 The supply step goes from 1.8 V to 1.62 V at tt and by 360 mV at the other corners: from 1.98 V to 1.62 V at
@@ -164,6 +246,12 @@ From the stability bench (schematic). The gain and crossover are at 0.3 V out, t
 0.3, 0.8 and 1.3 V out, and the overshoot the largest of the bench's four 250 mV steps:
 
 <!-- generated: stability (scripts/doc_tables.py from the CI run; do not edit) -->
+| Figure | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|
+| Open-loop gain at 0.3 V out | 98.4 dB | 100 dB | 92.9 dB | 87.6 dB |
+| Crossover at 0.3 V out | 1.75 MHz | 1.88 MHz | 1.75 MHz | 1.53 MHz |
+| Phase margin, worst level | 86.0 deg | 93.0 deg | 78.7 deg | 83.0 deg |
+| Largest overshoot of a 250 mV step | 0 mV | 0 mV | 0 mV | 0 mV |
 <!-- end of generated: stability -->
 
 Our rule for the phase margin is 76 deg (second pole four times above the crossover). The feedback switches of the
@@ -175,6 +263,12 @@ divider (doc/failures.md, "Power-up under fast ramps and the pin's off states").
 signoff/dac_array.toml, run beside the models configuration:
 
 <!-- generated: array (scripts/doc_tables.py from the CI run; do not edit) -->
+| Check | Result |
+|---|---|
+| drc (KLayout deck and Magic full rules) | no violation |
+| lvs (netgen) | 652 devices and 47 ports match |
+| pex (Magic) | 6934 fF and 0 resistors of wiring in build/signoff/dac_array/netlists/dac_array.spice |
+| span_ratio_array | 0.49965 (all: 0.49965 to 0.50034), limit 0.499 to 0.501, at slow_cold, sample 10, extracted array, mismatch |
 <!-- end of generated: array -->
 
 The array bench loads the summing node with the buffer (61 kit devices, schematic), which signoff notes as devices
@@ -188,18 +282,38 @@ the models configuration on six, and the open items. .ci/run writes its wall tim
 build/ci_times.txt as it ends.
 
 <!-- generated: run_seconds (scripts/doc_tables.py from the CI run; do not edit) -->
+The whole CI run took 1648 s and 120.7 CPU-minutes of user time on 8 cores. In it, the models configuration spent 1205 s on its rows and 158 s on its planted faults, and the array's spent 255 s on its rows and 14 s on its planted faults.
 <!-- end of generated: run_seconds -->
 
 Wall time of each run, one ngspice thread each, from the first to the last file of its run folder, so that a
 bench's CPU-minutes are the sum of its runs:
 
 <!-- generated: run_times (scripts/doc_tables.py from the CI run; do not edit) -->
+| Bench | Runs | Mean | Longest | CPU-minutes |
+|---|---|---|---|---|
+| static | 30 | 61 s | 105 s | 30.3 |
+| model | 16 | 165 s | 185 s | 44.1 |
+| function | 4 | 233 s | 240 s | 15.5 |
+| settle | 4 | 53 s | 55 s | 3.6 |
+| powerup | 4 | 63 s | 67 s | 4.2 |
+| power | 4 | 40 s | 45 s | 2.6 |
+| noise | 4 | 48 s | 56 s | 3.2 |
+| stability | 4 | 35 s | 39 s | 2.3 |
+| flow | 1 | 195 s | 195 s | 3.2 |
+| logic | 1 | 13 s | 13 s | 0.2 |
+| array (dac_array.toml) | 30 | 16 s | 31 s | 7.8 |
+| function in `make function` | 1 | 198 s | 198 s | 3.3 |
+| planted faults | 7 | 63 s | 138 s | 7.4 |
 <!-- end of generated: run_times -->
 
-Our budget for the whole CI is 100 CPU-minutes and 30 minutes on 8 cores. The machine that runs CI differs from run
-to run, so the same commit does not take the same time everywhere: the CI run of commit 514c526 took 111.6
-CPU-minutes and 1473 s, and that of commit fa6397c, an hour later with the same benches but for a switch width,
-97.5 CPU-minutes and 1203 s (`time bash .ci/run`). The speed of one core drifts too: the static bench's deck of
+Our budget for the whole CI is 100 CPU-minutes and 30 minutes on 8 cores. The run named above kept the 30 minutes
+and missed the CPU budget, and signoff/pending lists it. The machine that runs CI differs from run to run, so the
+same commit does not take the same time everywhere: the CI run of commit 514c526 took 111.6 CPU-minutes and 1473 s,
+and that of commit fa6397c, an hour later with the same benches but for a switch width, 97.5 CPU-minutes and
+1203 s (`time bash .ci/run`). The run named above has the benches of fa6397c with the power bench run three more
+times by ibias_pulldown, and every figure of fa6397c's run to the last digit, but its benches' runs took 2 to 58 %
+longer, bench by bench (static 20 %, model 27 %, function 43 %; the recorded run of fa6397c in tests/cases/ci_run
+holds its run times). The speed of one core drifts too: the static bench's deck of
 that run at fast_hot, sample 1, run by hand alone, took 49 s of user time, and 66 to 69 s twenty minutes later, alone
 or as one of eight. The cuts of this release, each with its measurements in
 doc/failures.md ("Benches"):

@@ -99,9 +99,44 @@ A limit marked "own bound" is ours, not the specification's, and "none (own boun
 nothing.
 
 <!-- generated: run (scripts/doc_tables.py from the CI run; do not edit) -->
+Every figure in the generated tables is from the CI run of commit 423f791 (`bash .ci/run` on a fresh clone beside ../shared, 2026-12-21, 8 cores, 1648 s from start to end, 120.7 CPU-minutes of user time). In it firth_ladder.toml ended in SIGNOFF PASS and dac_array.toml ended in SIGNOFF PASS.
 <!-- end of generated: run -->
 
 <!-- generated: characteristics (scripts/doc_tables.py from the CI run; do not edit) -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Resolution |  |  | 10 |  | bit |  |  |
+| INL, high range | largest magnitude, endpoint fit, all 1024 codes | 0.107 | 0.190 | 0.313 | LSB | at most 1 LSB | model, mismatch |
+| INL, low range | largest magnitude, endpoint fit, own LSB | 0.171 | 0.234 | 0.345 | LSB | at most 1 LSB | model, mismatch |
+| Smallest step | either range, own LSB | 0.801 | 0.861 | 0.917 | LSB | at least 0 LSB | model, mismatch |
+| DNL | largest magnitude at the 15 unary transitions and 6 binary carries, high range | 0.0912 | 0.146 | 0.191 | LSB | at most 0.5 LSB | extracted, mismatch |
+| Span ratio | low-range span over high-range span | 0.49965 | 0.50002 | 0.50034 |  | 0.499 to 0.501 | extracted, mismatch |
+| Model against transistors | largest endpoint-fit INL difference at both codes of the 21 major transitions, same seed | 0.0020 | 0.0056 | 0.019 | LSB | at most 0.15 LSB | model against extracted, mismatch |
+| Offset | code 0, high range, against 2 VREFN | -6.02 | -0.239 | 2.29 | mV | none (own bound -10 to 10 mV) | extracted, mismatch |
+| Gain error | high-range span against 2 (VREFP - VREFN) 1023/1024 | -0.048 | 0.0068 | 0.067 | % | none (own bound -0.5 to 0.5 %) | extracted, mismatch |
+| Settling | 0 to 1023 and back, high range, to 0.5 LSB from the clock edge | 0.743 | 0.898 | 1.02 | us | at most 2 us | extracted |
+| Range-change glitch | past the levels before and after, codes 512 and 1023 | 0.0063 | 0.0088 | 0.010 | LSB | at most 0.5 LSB | extracted |
+| Whole-circuit error | output against the ideal line, code walk in both ranges | 0.0849 | 0.139 | 0.202 | LSB | at most 1 LSB at tt, at most 2 LSB at every corner | extracted |
+| Phase margin | gain 2, 10 kOhm and 20 pF, worst of 0.3, 0.8 and 1.3 V out | 78.7 | 86.0 | 93.0 | deg | at least 55 deg | schematic |
+| Open-loop gain | 0.3 V out, 8 kOhm total load | 87.6 | 98.4 | 100 | dB | none | schematic |
+| Closed-loop time constant | 31 mV step at 0.8 V out | 89.50 | 108.9 | 119.8 | ns | none | block runs of the model bench, mismatch |
+| Slew rate | 20 % to 80 % of a full-scale step, mean of both directions | 2.20 | 2.76 | 3.20 | V/us | none | block runs of the model bench, mismatch |
+| Output noise density | 10 kHz, code 512, high range | 55.9 | 67.1 | 76.4 | nV/rtHz | at most 150 nV/rtHz | extracted, .noise |
+| Power | supply, references and bias, load removed, worst of six codes | 0.351 | 0.399 | 0.451 | mW | at most 0.6 mW at tt | extracted |
+| Off current | vdd, vrefp and vrefn with on = 0 | 4.4e-04 | 0.0012 | 0.49 | uA | at most 1 uA (own bound) | extracted |
+| Held resistance | off with hiz = 0, 100 uA into the pin | 171 | 201 | 239 | Ohm | none (own bound at most 400 Ohm) | extracted |
+| High-impedance leakage | off with hiz = 1, pin driven to 0 V and to vdd, larger magnitude | 3.6e-05 | 5.3e-04 | 0.49 | uA | at most 1 uA (own bound) | extracted |
+| Supply step | code 1023, supply to the other end of its range and back with 1 us edges | 16.5 | 16.5 | 39.3 | LSB | none (own bound at most 50 LSB) | extracted |
+| Supply rejection, 1 kHz | supply to pin, code 512, high range | 54.3 | 65.4 | 66.6 | dB | none (own bound at least 60 dB, missed) | extracted |
+| Supply rejection, 100 kHz | the same | 25.5 | 26.3 | 26.7 | dB | none (own bound at least 20 dB) | extracted |
+| Power-up peak | output above vss, 10 us supply ramp with rst_n low, until en's edge | 0.48 | 0.53 | 1.5 | mV | at most 10 mV (own bound) | extracted |
+| Power-up peak, fast ramps | rst_n low, every select 0, ramps of 1 us and 10 us, bias present from the start or arriving 200 ns after the ramp, worst of the four | 2.67 | 2.98 | 4.71 | mV | at most 10 mV (own bound) | extracted |
+| Wake-up time | en's clock edge to within 0.5 LSB of code 1023 | 1.77 | 2.09 | 2.19 | us | at most 10 us (own bound) | extracted |
+| Wake-up overshoot | past the code's level | 1.8e-06 | 8.0e-05 | 0.0059 | LSB | at most 0.5 LSB (own bound) | extracted |
+| Reference current | largest of VREFP and VREFN over the held codes | 25.4 | 27.7 | 30.9 | uA | none | extracted, mismatch |
+| Setup slack | clk at 20 ns, slow and fast Liberty corners, 5 % derate |  | 7.24 |  | ns | at least 0 ns | routed dac_ctrl |
+| Hold slack | the same |  | 0.325 |  | ns | at least 0 ns | routed dac_ctrl |
+| Routing violations | DRC, antenna and unrouted nets |  | 0 |  |  | at most 0 | routed dac_ctrl |
 <!-- end of generated: characteristics -->
 
 From other runs, outside CI:
@@ -119,6 +154,13 @@ slow_cold).
 The pin while off, at each corner (power bench, extracted array; a negative current flows out of the pin):
 
 <!-- generated: off_pin (scripts/doc_tables.py from the CI run; do not edit) -->
+| Figure | tt | slow_cold | fast_hot | fs_hot |
+|---|---|---|---|---|
+| Held resistance | 200.7 Ohm | 171.3 Ohm | 222.1 Ohm | 239.2 Ohm |
+| Off current | 1.2 nA | 0.44 nA | 170 nA | 494 nA |
+| High impedance, pin at 0 V, current into it | -0.53 nA | -0.019 nA | -144 nA | -491 nA |
+| High impedance, pin at vdd, current into it | 0.13 nA | 0.036 nA | 8.8 nA | 1.1 nA |
+| Held pin above vss | 1.1e-04 mV | 3.3e-06 mV | 0.032 mV | 0.12 mV |
 <!-- end of generated: off_pin -->
 
 The long sweep (doc/long_sweep.md, `make sweep` at commit d4876f5) walked every code of both ranges on the
@@ -217,12 +259,33 @@ The model bench's fitted and printed figures, over the three locked corners and 
 (extracted array, op-amp schematic):
 
 <!-- generated: model_fit (scripts/doc_tables.py from the CI run; do not edit) -->
+| Fitted or printed | All samples | tt mean |
+|---|---|---|
+| buffer gain | 1.9990 to 2.0013 | 2.0005 |
+| buffer offset at its output | -6.12 to 2.10 mV | -0.678 mV |
+| closed-loop time constant | 89.50 to 119.8 ns | 108.9 ns |
+| slew rate, 20 % to 80 % of both full-scale steps | 2.20 to 3.20 V/us | 2.76 V/us |
+| slew rate of the card | 2.55 to 3.90 V/us | 3.48 V/us |
+| wake-up, on's edge to within 0.5 LSB of code 1023 | 1.90 to 2.53 us | 2.21 us |
+| wake-up delay of the card | 1.03 to 1.33 us | 1.19 us |
+| held resistance, 100 uA into the held pin | 170.6 to 222.2 Ohm | 200.7 Ohm |
+| largest reference current | 25.4 to 30.9 uA | 27.7 uA |
+| buffer fit's largest residual | 8.6e-04 to 0.018 LSB | 0.0036 LSB |
+| SFDR, high range | 72.4 to 73.0 dB | 72.7 dB |
+| SFDR, low range | 72.1 to 73.4 dB | 72.8 dB |
 <!-- end of generated: model_fit -->
 
 The model bench compares the compiled model with the same run's transistor core. The first four rows below gate CI
 and sfdr_added prints; all their bounds are our own.
 
 <!-- generated: model_rows (scripts/doc_tables.py from the CI run; do not edit) -->
+| Row | Own bound | Worst figure | Corner | From |
+|---|---|---|---|---|
+| model_levels | at most 0.5 LSB | 0.0157 LSB (all: 0.00397 to 0.0157) | slow_cold, sample 3 | model against extracted array, mismatch |
+| model_span_ratio | -0.0001 to 0.0001 | 1.7e-05 (all: -1.3e-05 to 1.7e-05) | fast_hot, sample 1 | model against extracted array, mismatch |
+| model_tau | -5 to 5 % | -0.00430 % (all: -0.00430 to -0.00110) | tt, sample 5 | model against extracted array, mismatch |
+| model_slew | -5 to 5 % | 0.00678 % (all: 0.00292 to 0.00678) | fast_hot, sample 3 | model against extracted array, mismatch |
+| sfdr_added | at least 66 dB | 72.3 dB (all: 72.3 to 80.4) | fast_hot, sample 3 | model, mismatch |
 <!-- end of generated: model_rows -->
 
 Ideal 10-bit codes of the specified sine, held for 5 us each, reach only 72.9 dB of SFDR, with the largest spur at
@@ -246,6 +309,13 @@ The configurations in signoff/ hold every row above that has a limit, and CI run
 planted faults below, each of which must be caught.
 
 <!-- generated: faults (scripts/doc_tables.py from the CI run; do not edit) -->
+| Fault | Planted | Caught by |
+|---|---|---|
+| early_segment | the decoder turns segment 8 on one code early | logic_bench, 53567 at tt |
+| miller_tenth | the Miller capacitor at a tenth of its value | phase_margin_typical, -4.10 deg at tt |
+| short_unit | a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high_typical, 3.23 LSB at tt |
+| ibias_pulldown | the pull-down of the bias mirror's gate wired to nsink in place of ibias | off_current, 22.5 uA at fs_hot |
+| strap_unit | a unit strapped to the neighbouring segment's x wire (signoff/dac_array.toml) | lvs of dac_array |
 <!-- end of generated: faults -->
 
 The plots were drawn from `make plots` at commit fd1ddac, whose circuits and benches are those of fa6397c (schematic

@@ -167,6 +167,16 @@ names another corner.
   0.0066 LSB and the wake-up overshoot at 0.012 LSB in place of 0.0003 LSB (tt), which is trapezoidal ringing and
   not the circuit, so the walk keeps 50 ns. At 50 ns every figure matched the 20 ns run within 4 ns of wake-up and
   0.01 mV of peak.
+- **A DC sweep of the array patterns took twice the transient's iterations.** To cut the model bench's core run,
+  we swept the 86 select patterns as one DC sweep of a pattern index, each select a behavioural source of it. It
+  took 12,762 iterations and 111 s against 6,052 iterations for the transient's 86 holds (tt without mismatch, hand
+  runs on the core deck of the CI run of commit 423f791), because each point that flips the latches of the half
+  switches starts far from its answer. The patterns stay in the transient.
+- **Other select edges did not cut the patterns' iterations.** Edges of 5, 20 and 100 ns on the same deck's
+  patterns took 7,624, 6,159 and 14,377 iterations against 6,052 at 50 ns. On the static walk (fast_hot, sample 1,
+  the deck of the CI run of commit fa6397c) 5 to 30 ns edges took 4,075 to 4,855 iterations against 5,780 at
+  50 ns, with no order among them, and 150 ns took 10,183. We kept 50 ns and did not check the walk's levels at the
+  shorter edges.
 - **The settle bench's 5 ns step was finer than it needs.** A 10 ns largest step reads the settling time within 1 ns
   of the 5 ns run at slow_cold and fast_hot (0.9743 against 0.9746 us, 0.7069 against 0.7077 us) in about two
   thirds of the time.
