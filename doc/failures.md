@@ -175,8 +175,10 @@ names another corner.
 - **Other select edges did not cut the patterns' iterations.** Edges of 5, 20 and 100 ns on the same deck's
   patterns took 7,624, 6,159 and 14,377 iterations against 6,052 at 50 ns. On the static walk (fast_hot, sample 1,
   the deck of the CI run of commit fa6397c) 5 to 30 ns edges took 4,075 to 4,855 iterations against 5,780 at
-  50 ns, with no order among them, and 150 ns took 10,183. We kept 50 ns and did not check the walk's levels at the
-  shorter edges.
+  50 ns, with no order among them, and 150 ns took 10,183. At tt and slow_cold (sample 1, the deck of the CI run
+  of commit 423f791) 20 ns edges took 3,970 and 3,792 iterations against 3,929 and 3,351 at 50 ns, so the gain at
+  fast_hot does not hold at the other corners. We kept 50 ns and did not check the walk's levels at the shorter
+  edges.
 - **The settle bench's 5 ns step was finer than it needs.** A 10 ns largest step reads the settling time within 1 ns
   of the 5 ns run at slow_cold and fast_hot (0.9743 against 0.9746 us, 0.7069 against 0.7077 us) in about two
   thirds of the time.
