@@ -313,10 +313,9 @@ and that of commit fa6397c, an hour later with the same benches but for a switch
 1203 s (`time bash .ci/run`). The run named above has the benches of fa6397c with the power bench run three more
 times by ibias_pulldown, and every figure of fa6397c's run to the last digit, but its benches' runs took 2 to 58 %
 longer, bench by bench (static 20 %, model 27 %, function 43 %; the recorded run of fa6397c in tests/cases/ci_run
-holds its run times). The speed of one core drifts too: the static bench's deck of
-that run at fast_hot, sample 1, run by hand alone, took 49 s of user time, and 66 to 69 s twenty minutes later, alone
-or as one of eight. The cuts of this release, each with its measurements in
-doc/failures.md ("Benches"):
+holds its run times). The speed of one core drifts within the hour too: the static bench's deck of fa6397c's run
+at fast_hot, sample 1, run by hand alone, took 49 s of user time, and 66 to 69 s twenty minutes later, alone or as
+one of eight. The cuts of this release, each with its measurements in doc/failures.md ("Benches"):
 
 - The model bench's core run holds the array patterns 1 us each with the buffer off, and runs them and the walk at
   trtol=20. Its buffer steps and wake-up keep ngspice's default.
