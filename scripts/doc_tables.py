@@ -439,7 +439,7 @@ CHARACTERISTICS = [
      "extracted"),
     ("Supply rejection, 100 kHz", "the same", "noise", "psrr_100k_db", 3, "dB", "psrr_100k", "extracted"),
     ("Power-up peak", "output above vss, 10 us supply ramp with rst_n low, until en's edge", "function",
-     "powerup_peak_mv", 2, "mV", "powerup_peak", "extracted"),
+     "powerup_peak_mv", 3, "mV", "powerup_peak", "extracted"),
     ("Power-up peak, fast ramps", "rst_n low, every select 0, ramps of 1 us and 10 us, bias present from the start "
      "or arriving 200 ns after the ramp, worst of the four", "powerup", "powerup_ramps_mv", 3, "mV",
      "powerup_ramps", "extracted"),

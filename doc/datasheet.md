@@ -129,7 +129,7 @@ Every figure in the generated tables is from the CI run of commit 423f791 (`bash
 | Supply step | code 1023, supply to the other end of its range and back with 1 us edges | 16.5 | 16.5 | 39.3 | LSB | none (own bound at most 50 LSB) | extracted |
 | Supply rejection, 1 kHz | supply to pin, code 512, high range | 54.3 | 65.4 | 66.6 | dB | none (own bound at least 60 dB, missed) | extracted |
 | Supply rejection, 100 kHz | the same | 25.5 | 26.3 | 26.7 | dB | none (own bound at least 20 dB) | extracted |
-| Power-up peak | output above vss, 10 us supply ramp with rst_n low, until en's edge | 0.48 | 0.53 | 1.5 | mV | at most 10 mV (own bound) | extracted |
+| Power-up peak | output above vss, 10 us supply ramp with rst_n low, until en's edge | 0.480 | 0.528 | 1.45 | mV | at most 10 mV (own bound) | extracted |
 | Power-up peak, fast ramps | rst_n low, every select 0, ramps of 1 us and 10 us, bias present from the start or arriving 200 ns after the ramp, worst of the four | 2.67 | 2.98 | 4.71 | mV | at most 10 mV (own bound) | extracted |
 | Wake-up time | en's clock edge to within 0.5 LSB of code 1023 | 1.77 | 2.09 | 2.19 | us | at most 10 us (own bound) | extracted |
 | Wake-up overshoot | past the code's level | 1.8e-06 | 8.0e-05 | 0.0059 | LSB | at most 0.5 LSB (own bound) | extracted |
