@@ -181,3 +181,11 @@ def test_command_writes_nothing_when_a_table_fails(build, tmp_path, capsys, monk
     assert doc_tables.main([str(build), "a run", str(page)]) == 1
     assert page.read_text() == marked("run")
     assert "ci_times.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.7), (0.7, 0.4)])
+def test_overshoot_row_takes_the_largest_step_in_either_order(build, first, second):
+    log = build / "signoff" / doc_tables.MODELS / "spec" / "stability" / "tt" / "run.log"
+    text = log.read_text().replace("overshoot_0v3_mv = 0", f"overshoot_0v3_mv = {first}")
+    log.write_text(text.replace("overshoot_1v3_mv = 0", f"overshoot_1v3_mv = {second}"))
+    assert "| Largest overshoot of a 250 mV step | 0.70 mV | 0 mV | 0 mV | 0 mV |" in tables(build, "stability")
