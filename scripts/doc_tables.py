@@ -33,7 +33,7 @@ END = "<!-- end of generated: {} -->"
 ROW = re.compile(r"(?P<value>[-+0-9.e]+)(?: (?P<unit>[^(]*?))? \((?P<bound>[^)]*)\) at (?P<where>[^;]+?)"
                  r"(?:; (?P<count>\d+) values from (?P<low>[-+0-9.e]+) to (?P<high>[-+0-9.e]+)"
                  r"(?:, (?P<outside>\d+) outside)?)?")
-STRETCH = re.compile(r"stretch row (\w+), (met|missed) on the (?:schematic|layout|extraction|\w+): (.*)")
+STRETCH = re.compile(r"stretch row (\w+), (met|missed) on the \w+: (.*)")
 CAUGHT = re.compile(r"caught by (?:spec:(\w+): (.*)|(\w+):(\w+): .*)")
 
 
@@ -109,19 +109,9 @@ def spec_rows(report, config=MODELS):
     return rows
 
 
-def read_log_figures(path):
-    """Figures of one log; a log of tool output alone gives none, and a figure that is not a number fails."""
-    try:
-        return measure.read_figures(path)
-    except MeasureError as error:
-        if str(error).endswith(": no figures"):
-            return {}
-        raise
-
-
-def bench_runs(build, bench, config=MODELS, under="spec"):
+def bench_runs(build, bench):
     """{run: figures} of one bench's run folders, each run named as its folder (tt, tt_sample_3)."""
-    folder = pathlib.Path(build) / "signoff" / config / under / bench
+    folder = pathlib.Path(build) / "signoff" / MODELS / "spec" / bench
     runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
     if not runs:
         raise MeasureError(f"no runs of the {bench} bench under {folder}")
@@ -130,7 +120,7 @@ def bench_runs(build, bench, config=MODELS, under="spec"):
         figures = {}
         for log in ("run.log", "post.log", "command.log"):
             if (run / log).is_file():
-                figures.update(read_log_figures(run / log))
+                figures.update(measure.parse_figures((run / log).read_text(), run / log))
         if not figures:
             raise MeasureError(f"{run}: no figures in its logs")
         result[run.name] = figures
@@ -277,7 +267,7 @@ def source(row, figures):
 
 # TABLES
 
-def rows_of(rows, figures, names):
+def rows_of(rows, names):
     if missing := [name for name in names if name not in rows]:
         raise MeasureError(f"the report has no rows {missing}")
     return [rows[name] for name in names]
@@ -285,13 +275,13 @@ def rows_of(rows, figures, names):
 
 def row_table(rows, figures, names, bound_head="Limit"):
     lines = []
-    for row in rows_of(rows, figures, names):
+    for row in rows_of(rows, names):
         lines.append((row.name, bound(row), worst(row, DIGITS.get(row.name, 3)), place(row), source(row, figures)))
     return table(["Row", bound_head, "Worst figure", "Corner", "From"], lines)
 
 
 def names_from(figures, rows, file, stretch):
-    return [name for name in rows if figures.get(name, (None, None, None))[2] == file and rows[name].stretch == stretch]
+    return [name for name in rows if figures[name][2] == file and rows[name].stretch == stretch]
 
 
 def run_sentence(run):

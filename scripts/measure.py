@@ -49,6 +49,14 @@ def read_figures(path):
 
 
 def read_figures_text(text, source="output"):
+    figures = parse_figures(text, source)
+    if not figures:
+        raise MeasureError(f"{source}: no figures")
+    return figures
+
+
+def parse_figures(text, source="output"):
+    """Figures of a text that may hold none, such as a tool's log; a figure that is not a number fails."""
     figures = {}
     for line in text.splitlines():
         if match := re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line):
@@ -56,8 +64,6 @@ def read_figures_text(text, source="output"):
                 figures[match[1]] = float(match[2])
             except ValueError:
                 raise MeasureError(f"{source}: '{line}' is not a number") from None
-    if not figures:
-        raise MeasureError(f"{source}: no figures")
     return figures
 
 

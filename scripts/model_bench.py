@@ -443,10 +443,15 @@ def agreement(model_levels, walk, lsb):
     return figures
 
 
-def write_model(folder, parameters, corner):
-    """The model card of fitted parameters at a corner, and the model compiled beside it."""
+def write_card(folder, parameters, corner):
+    """The model card of fitted parameters at a corner, with the corner's supply and references."""
     card = f".param vdd={corner['vdd']} vrefp={corner['vrefp']} vrefn={corner['vrefn']}\n"
     (folder / "model_card.inc").write_text(card + model_card(parameters, corner["vdd"]))
+
+
+def write_model(folder, parameters, corner):
+    """The model card of fitted parameters at a corner, and the model compiled beside it."""
+    write_card(folder, parameters, corner)
     compiled = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(folder / "firth_ladder.osdi")],
                               capture_output=True, text=True, check=False)
     if compiled.returncode != 0 or not (folder / "firth_ladder.osdi").is_file():

@@ -827,8 +827,7 @@ def nominal_card(**changes):
 
 
 def run_model(folder, osdi, parameters, deck, text, output, columns=1):
-    (folder / "model_card.inc").write_text(".param vdd=1.8 vrefp=0.65 vrefn=0.15\n"
-                                           + model_bench.model_card(parameters, 1.8))
+    model_bench.write_card(folder, parameters, {"vdd": 1.8, "vrefp": VP, "vrefn": VN})
     (folder / "firth_ladder.osdi").symlink_to(osdi)
     model_bench.run_ngspice(folder, deck, text, [output])
     return measure.read_wave(folder / output, columns)
