@@ -463,3 +463,9 @@ verification code.
      - Bumps at the binary carries, and a ripple past the gate.
      - pytest test_model.py (bumps at codes 16 and 32 in both orders; 0.03 LSB of ripple refused by the 0.02 LSB
        gate).
+   * - R49
+     - Wake-up figures hold only from reset, leakage only in the steady state: a wake-up soon after a turn-off
+       overshoots far past 0.5 LSB, and a pin just released sources over 1 uA.
+     - medium
+     - Documents state both conditions; circuit unchanged.
+     - None; no bench runs either case.

@@ -18,9 +18,9 @@ xpb3 nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=2 mult=2 ad=6.96 as=
 xnb4 nsink nsink nsink_source vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=2 mult=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; half of one sink
 xrb4 nsink_source vss vss sky130_fd_pr__res_high_po w=1.95 l=41.5 ; 71 mV at 10 uA, matches the sink resistors
 
-* The tail is mirrored from nsink, so that it cannot come up before the fold
-* sinks at wake-up. Ahead of them it flooded the fold nodes, and the output
-* overshot its level by up to 98 mV.
+* The tail is mirrored from nsink, so that after a long off it cannot come up before the fold sinks at wake-up.
+* Ahead of them it flooded the fold nodes, and the output overshot its level by up to 98 mV. After a short off
+* nsink has not fallen, and the tail still comes up first.
 xnb5 ptail nsink ptail_sink vss sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 5 uA, one finger of xnb4
 xrb5a ptail_sink ptail_middle vss sky130_fd_pr__res_high_po w=1.95 l=41.5 ; two in series, 71 mV at 5 uA
 xrb5b ptail_middle vss vss sky130_fd_pr__res_high_po w=1.95 l=41.5 ; second of the pair

@@ -380,10 +380,13 @@ transfer by about 0.02 LSB per ohm in the high range. The bias is 10 uA flowing 
 en and hiz are registered with the code on clk and cleared by rst_n, so reset means off with the pin held. Off,
 every half sits on VREFN, the references carry no current, and the buffer is switched off. With hiz = 0 the pin is
 held to vss by the buffer's output switch (row hold_resistance). With hiz = 1 that switch and the
-feedback divider are open, and the pin leaks under 1 uA when driven anywhere from 0 V to vdd (row off_leakage), so
-an ADC input or a GPIO can share it. At power-up rst_n is held low while the supply ramps, and the pin stays within
-10 mV of vss (rows powerup_peak and powerup_ramps). en = 1 at a clk edge after reset wakes the buffer, and the
-output reaches the level of the code loaded at that edge within 10 us (row wakeup).
+feedback divider are open, and the pin leaks under 1 uA when driven anywhere from 0 V to vdd (row off_leakage) once
+it has been off for some microseconds, so an ADC input or a GPIO can share it. Just after a turn-off that brings the
+pin toward 0 V it sources more than 1 uA, while the Miller capacitor recharges through it. At power-up rst_n is held
+low while the supply ramps, and the pin stays within 10 mV of vss (rows powerup_peak and powerup_ramps). en = 1 at a
+clk edge after reset wakes the buffer, and the output reaches the level of the code loaded at that edge within 10 us
+(row wakeup). These wake-up figures are for a wake-up from reset after power-up. A wake-up soon after a turn-off
+fails: the pin overshoots the code's level by far more than 0.5 LSB before it settles.
 
 | Mode | rst_n | en, hiz at the last clk edge | Selects | Buffer | Pin |
 |---|---|---|---|---|---|

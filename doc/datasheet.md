@@ -45,6 +45,8 @@ is off. The 10 uA into ibias keeps flowing, to vss.
 
 At power-up rst_n is held low while the supply ramps, so the pin stays held near vss. After reset, en = 1 at a clk
 edge wakes the buffer, and the output rises to the level of the code loaded at that edge within the wake-up time.
+These wake-up figures are for a wake-up from reset after power-up. A wake-up soon after a turn-off fails: the pin
+overshoots the code's level by far more than 0.5 LSB before it settles.
 
 ## PORTS
 
@@ -234,7 +236,7 @@ The model has no vdd or ibias pin.
 | r_out | 1e-3 | Ohm | not fitted | output resistance when on |
 | r_hold | 200 | Ohm | held pin | output to vss when off and held, the output switch beside the feedback divider |
 | r_hiz | 1.8e6 | Ohm | not fitted | output to vss when off with hiz high, the leakage bound of 1 uA at 1.8 V as one resistance |
-| t_wake | 0 | s | wake-up | delay from on's rise to the start of the slew |
+| t_wake | 0 | s | wake-up | delay from on's rise to the start of the slew, from reset after power-up; the model does not show the overshoot of a wake-up soon after a turn-off |
 
 - The extracted array holds no wire resistance, so its own resistance to each reference pin is near zero, and the
   model keeps r_refp and r_refn at 1 mOhm. The source resistance of the references belongs to the circuit around
