@@ -101,7 +101,7 @@ A limit marked "own bound" is ours, not the specification's, and "none (own boun
 nothing.
 
 <!-- generated: run (scripts/doc_tables.py from the CI run; do not edit) -->
-Every figure in the generated tables is from the CI run of commit 423f791 (`bash .ci/run` on a fresh clone beside ../shared, 2026-12-21, 8 cores, 1648 s from start to end, 120.7 CPU-minutes of user time). In it firth_ladder.toml ended in SIGNOFF PASS and dac_array.toml ended in SIGNOFF PASS.
+Every figure in the generated tables is from the CI run of commit b2d372b (`bash .ci/run` on a fresh clone beside ../shared, 2026-12-21, 2 cores, 1962 s from start to end, 34.6 CPU-minutes of user time). In it firth_ladder.toml ended in SIGNOFF PASS and dac_array.toml ended in SIGNOFF PASS.
 <!-- end of generated: run -->
 
 <!-- generated: characteristics (scripts/doc_tables.py from the CI run; do not edit) -->
@@ -127,14 +127,14 @@ Every figure in the generated tables is from the CI run of commit 423f791 (`bash
 | Power | supply, references and bias, load removed, worst of six codes | 0.351 | 0.399 | 0.451 | mW | at most 0.6 mW at tt | extracted |
 | Off current | vdd, vrefp and vrefn with on = 0 | 4.4e-04 | 0.0012 | 0.49 | uA | at most 1 uA (own bound) | extracted |
 | Held resistance | off with hiz = 0, 100 uA into the pin | 171 | 201 | 239 | Ohm | none (own bound at most 400 Ohm) | extracted |
-| High-impedance leakage | off with hiz = 1, pin driven to 0 V and to vdd, larger magnitude | 3.6e-05 | 5.3e-04 | 0.49 | uA | at most 1 uA (own bound) | extracted |
+| High-impedance leakage | steady state, off with hiz = 1, pin driven to 0 V and to vdd, larger magnitude | 3.6e-05 | 5.3e-04 | 0.49 | uA | at most 1 uA (own bound) | extracted |
 | Supply step | code 1023, supply to the other end of its range and back with 1 us edges | 16.5 | 16.5 | 39.3 | LSB | none (own bound at most 50 LSB) | extracted |
 | Supply rejection, 1 kHz | supply to pin, code 512, high range | 54.3 | 65.4 | 66.6 | dB | none (own bound at least 60 dB, missed) | extracted |
 | Supply rejection, 100 kHz | the same | 25.5 | 26.3 | 26.7 | dB | none (own bound at least 20 dB) | extracted |
 | Power-up peak | output above vss, 10 us supply ramp with rst_n low, until en's edge | 0.480 | 0.528 | 1.45 | mV | at most 10 mV (own bound) | extracted |
 | Power-up peak, fast ramps | rst_n low, every select 0, ramps of 1 us and 10 us, bias present from the start or arriving 200 ns after the ramp, worst of the four | 2.67 | 2.98 | 4.71 | mV | at most 10 mV (own bound) | extracted |
-| Wake-up time | en's clock edge to within 0.5 LSB of code 1023 | 1.77 | 2.09 | 2.19 | us | at most 10 us (own bound) | extracted |
-| Wake-up overshoot | past the code's level | 1.8e-06 | 8.0e-05 | 0.0059 | LSB | at most 0.5 LSB (own bound) | extracted |
+| Wake-up time | from reset after power-up, en's clock edge to within 0.5 LSB of code 1023 | 1.77 | 2.09 | 2.19 | us | at most 10 us (own bound) | extracted |
+| Wake-up overshoot | from reset after power-up, past the code's level | 1.8e-06 | 8.0e-05 | 0.0059 | LSB | at most 0.5 LSB (own bound) | extracted |
 | Reference current | largest of VREFP and VREFN over the held codes | 25.4 | 27.7 | 30.9 | uA | none | extracted, mismatch |
 | Setup slack | clk at 20 ns, slow and fast Liberty corners, 5 % derate |  | 7.24 |  | ns | at least 0 ns | routed dac_ctrl |
 | Hold slack | the same |  | 0.325 |  | ns | at least 0 ns | routed dac_ctrl |
@@ -313,10 +313,10 @@ planted faults below, each of which must be caught.
 <!-- generated: faults (scripts/doc_tables.py from the CI run; do not edit) -->
 | Fault | Planted | Caught by |
 |---|---|---|
-| early_segment | the decoder turns segment 8 on one code early | logic_bench, 53567 at tt |
-| miller_tenth | the Miller capacitor at a tenth of its value | phase_margin_typical, -4.10 deg at tt |
-| short_unit | a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high_typical, 3.23 LSB at tt |
 | ibias_pulldown | the pull-down of the bias mirror's gate wired to nsink in place of ibias | off_current, 22.5 uA at fs_hot |
+| miller_tenth | the Miller capacitor at a tenth of its value | phase_margin_typical, -4.10 deg at tt |
+| early_segment | the decoder turns segment 8 on one code early | logic_bench, 53567 at tt |
+| short_unit | a unit of segment 1 drawn 10 % short, in the layout script and the schematic | inl_high_typical, 3.23 LSB at tt |
 | strap_unit | a unit strapped to the neighbouring segment's x wire (signoff/dac_array.toml) | lvs of dac_array |
 <!-- end of generated: faults -->
 
