@@ -517,7 +517,7 @@ def run_times_table(run):
         seconds = [run_seconds(folder) for folder in folders]
         lines.append((label, len(seconds), f"{statistics.fmean(seconds):.0f} s", f"{max(seconds):.0f} s",
                       f"{sum(seconds) / 60:.1f}"))
-    return table(["Bench", "Runs", "Mean", "Longest", "CPU-minutes"], lines)
+    return table(["Bench", "Runs", "Mean", "Longest", "Sum, minutes"], lines)
 
 
 def check_seconds(run):

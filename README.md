@@ -285,11 +285,11 @@ writes its wall time, status and CPU time into build/ci_times.txt as it ends.
 The whole CI run took 1962 s and 34.6 CPU-minutes of user time on 2 cores. In it, the models configuration spent 1759 s on its rows and 111 s on its planted faults, and the array's spent 147 s on its rows and 5 s on its planted faults.
 <!-- end of generated: run_seconds -->
 
-Wall time of each run, one ngspice thread each, from the first to the last file of its run folder, so that a
-bench's CPU-minutes are the sum of its runs where each run has a core to itself:
+Wall time of each run, one ngspice thread each, from the first to the last file of its run folder, and each
+bench's sum, which equals its CPU-minutes only where each run has a core to itself:
 
 <!-- generated: run_times (scripts/doc_tables.py from the CI run; do not edit) -->
-| Bench | Runs | Mean | Longest | CPU-minutes |
+| Bench | Runs | Mean | Longest | Sum, minutes |
 |---|---|---|---|---|
 | static | 30 | 37 s | 80 s | 18.6 |
 | model | 16 | 83 s | 117 s | 22.2 |
@@ -310,7 +310,7 @@ Our budget for the whole CI is 100 CPU-minutes, timed on two cores (`taskset -c 
 on 8 cores. The run named above ran on two cores and kept the CPU budget. The CPU time of the same work differs
 from run to run on this machine, and grows with the runs that share it: the CI run of commit 423f791, on 8 cores
 with the same benches and every figure the same to the last digit, took 120.7 CPU-minutes and 1648 s, and that of
-commit fa6397c, with the power bench run three times fewer, 97.5 CPU-minutes and 1203 s. In the run named above
+commit fa6397c, with three fewer runs of the power bench, 97.5 CPU-minutes and 1203 s. In the run named above
 the wall times of the runs sum to about 65 minutes against its 34.6 CPU-minutes, and the static deck of its tt,
 sample 1, whose ngspice run took 45 s there, took 14.5 s and, a minute later, 19.7 s of wall time run by hand
 alone on one core. The cuts of this release, each with its measurements in doc/failures.md ("Benches"):
